@@ -1,0 +1,95 @@
+loop_h    differential and common-mode loop gain, range H
+* ---------------------------------------------------------------------------
+* loop_h.sp    double injection at the OTA outputs, range H
+* ---------------------------------------------------------------------------
+
+.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.include ../circuit/tia_bias.spice
+.include ../circuit/tia_ota.spice
+.include ../circuit/tia_cmfb.spice
+.include ../circuit/tia_feedback.spice
+.include ../circuit/tia_core.spice
+.include fixture.spice
+
+vsup vdd 0 {vdd}
+ven  en_drive  0 {vdd}
+vrng rng_drive 0 {vdd}
+
+* The top level is opened here: the core drives ap and an, and the
+* feedback network and the CMFB sense pins sit on outp and outn.
+xbias vdd 0 en ib_ota ib_cmfb tia_bias
+xcore vdd 0 inp inn ap an outp outn vcm ib_ota ib_cmfb en tia_core
+xfb   vdd 0 inp inn outp outn rng tia_feedback
+
+* wire loads of the top level
+cw_ibo ib_ota 0 30f
+cw_ibc ib_cmfb 0 30f
+cw_inp inp 0 40f
+cw_inn inn 0 40f
+cw_op  outp 0 40f
+cw_on  outn 0 40f
+
+* injection: series voltage from a to b, shunt current into b
+vinjp outp ap dc 0 ac 0
+vinjn outn an dc 0 ac 0
+iinjp 0 outp dc 0 ac 0 pulse(0 20u 2u 5n 5n 3u 10u)
+iinjn 0 outn dc 0 ac 0 pulse(0 20u 2u 5n 5n 3u 10u)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+op
+let idd_ma = -i(vsup) * 1e3
+let cmc_ua = @m.xcore.xota.xcm2a.msky130_fd_pr__nfet_01v8[id] * 1e6
+print idd_ma cmc_ua
+
+* differential, voltage then current
+alter @vinjp[acmag] = 0.5
+alter @vinjn[acmag] = 0.5
+alter @vinjn[acphase] = 180
+ac dec 40 10k 2G
+let va = v(ap) - v(an)
+let vb = v(outp) - v(outn)
+wrdata loop_dv.dat va vb
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
+alter @iinjp[acmag] = 0.5
+alter @iinjn[acmag] = 0.5
+alter @iinjn[acphase] = 180
+ac dec 40 10k 2G
+let ia = -(i(vinjp) - i(vinjn))
+let ib = ia + 1
+wrdata loop_di.dat ia ib
+
+* common mode, voltage then current
+alter @iinjp[acmag] = 0
+alter @iinjn[acmag] = 0
+alter @iinjn[acphase] = 0
+alter @vinjp[acmag] = 0.5
+alter @vinjn[acmag] = 0.5
+alter @vinjn[acphase] = 0
+ac dec 40 10k 2G
+let va = (v(ap) + v(an)) / 2
+let vb = (v(outp) + v(outn)) / 2
+wrdata loop_cv.dat va vb
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
+alter @iinjp[acmag] = 0.5
+alter @iinjn[acmag] = 0.5
+ac dec 40 10k 2G
+let ia = -(i(vinjp) + i(vinjn)) / 2
+let ib = ia + 0.5
+wrdata loop_ci.dat ia ib
+
+* common-mode kick: 20 uA into each output from 2 to 5 us
+save v(outp) v(outn) i(vsup)
+tran 2n 8u 0 5n
+let vcm_out = (v(outp) + v(outn)) / 2
+let idd = -i(vsup)
+wrdata loop_kick.dat vcm_out idd
+.endc
+
+.end

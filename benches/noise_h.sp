@@ -1,0 +1,49 @@
+noise_h    input-referred noise current at 500 kHz, range H
+* ---------------------------------------------------------------------------
+* noise_h.sp    differential output noise over transimpedance, range H
+* ---------------------------------------------------------------------------
+
+.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.include ../circuit/tia_bias.spice
+.include ../circuit/tia_ota.spice
+.include ../circuit/tia_cmfb.spice
+.include ../circuit/tia_feedback.spice
+.include ../circuit/tia_core.spice
+.include ../circuit/tia.spice
+.include fixture.spice
+
+vsup vdd 0 {vdd}
+ven  en_drive  0 {vdd}
+vrng rng_drive 0 {vdd}
+
+* iin_p - iin_n = 1 A in ac
+iinp vref inp dc 0 ac 0.5 0
+iinn vref inn dc 0 ac 0.5 180
+
+xdut vdd 0 inp inn outp outn vcm en rng tia
+
+.control
+set num_threads=1
+option numdgt=7
+
+op
+let idd_ma = -i(vsup) * 1e3
+print idd_ma
+
+* transimpedance at 10 kHz and at 500 kHz
+ac lin 1 10k 10k
+let zt_low = abs(v(outp) - v(outn))
+print zt_low
+ac lin 1 500k 500k
+let zt_500k = abs(v(outp) - v(outn))
+print zt_500k
+
+* Only the output density is used. The input-referred figure of
+* .noise refers to one source and would halve the differential input.
+noise v(outp,outn) iinp lin 1 500k 500k 1
+let vn_out = onoise_spectrum
+print vn_out
+print all > noise_parts.txt
+.endc
+
+.end

@@ -1,0 +1,78 @@
+# ---------------------------------------------------------------------------
+# post_loop.py    loop margins and common-mode kick decay
+# ---------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tiameas import bench, read_wrdata
+from tiameas.loop import middlebrook, phase_margin, ti_from, tv_from
+from tiameas.settle import settle_time
+from tiameas.spice import MeasureError
+
+# kick: 20 uA into each output from 2 to 5 us, record to 8 us
+KICK_EDGES = [(2e-6, 5e-6), (5e-6, 8e-6)]
+KICK_SETTLE_MAX = 1e-6
+KICK_SHARE = 0.1
+VCM_TOL_MIN = 0.5e-3
+IDD_TOL_MIN = 2e-6
+
+
+def loop_gain(folder, mode):
+    volts = read_wrdata(folder / f"loop_{mode}v.dat", ["va", "vb"])
+    amps = read_wrdata(folder / f"loop_{mode}i.dat", ["ia", "ib"])
+    freq = volts["frequency"]
+    if not np.allclose(freq, amps["frequency"], rtol=1e-9):
+        raise MeasureError(f"loop_{mode}: the two injections differ in frequency")
+    T = middlebrook(tv_from(volts["va"], volts["vb"]), ti_from(amps["ia"], amps["ib"]))
+    return freq, T
+
+
+def edge_settle(t, v, start, stop, tol_min):
+    """Settling after one edge, to a tenth of its own excursion."""
+    window = (t >= start - 20e-9) & (t <= stop)
+    final = v[window][-1]
+    excursion = np.max(np.abs(v[window] - final))
+    tol = max(KICK_SHARE * excursion, tol_min)
+    return settle_time(t[window], v[window], final, tol, start), excursion
+
+
+def measure(folder):
+    figures = bench.log_figures(folder)
+    if not bench.alive(figures):
+        bench.emit("pm_diff_deg", 0.0)
+        bench.emit("pm_cm_deg", 0.0)
+        return
+
+    freq, T_diff = loop_gain(folder, "d")
+    pm_diff, fc_diff = phase_margin(freq, T_diff)
+    freq, T_cm = loop_gain(folder, "c")
+    pm_cm, fc_cm = phase_margin(freq, T_cm)
+
+    # the kick covers the common-mode loops left inside the plant
+    kick = read_wrdata(folder / "loop_kick.dat", ["vcm_out", "idd"])
+    t = kick["time"]
+    worst_vcm = worst_idd = 0.0
+    for start, stop in KICK_EDGES:
+        settle, excursion = edge_settle(t, kick["vcm_out"], start, stop, VCM_TOL_MIN)
+        worst_vcm = max(worst_vcm, settle)
+        settle, _ = edge_settle(t, kick["idd"], start, stop, IDD_TOL_MIN)
+        worst_idd = max(worst_idd, settle)
+
+    bench.emit("fc_diff_mhz", fc_diff / 1e6)
+    bench.emit("t600k_db", 20 * np.log10(np.abs(np.interp(600e3, freq, np.abs(T_diff)))))
+    bench.emit("fc_cm_mhz", fc_cm / 1e6)
+    bench.emit("kick_vcm_us", worst_vcm * 1e6)
+    bench.emit("kick_idd_us", worst_idd * 1e6)
+    bench.emit("pm_diff_deg", pm_diff)
+    if max(worst_vcm, worst_idd) > KICK_SETTLE_MAX:
+        print("common-mode kick rings past 1 us: pm_cm_deg set to 0", file=sys.stderr)
+        pm_cm = 0.0
+    bench.emit("pm_cm_deg", pm_cm)
+
+
+bench.main(measure)

@@ -1,0 +1,89 @@
+# ---------------------------------------------------------------------------
+# post_startup.py    common-mode and bias settling, supply power
+# ---------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tiameas import bench, read_wrdata
+from tiameas.settle import settle_time
+from tiameas.spice import MeasureError
+
+RAMP_END = 2e-6
+EN_FALL = 8e-6
+EN_RISE = 10e-6
+VCM_TARGET = 0.7
+VCM_TOL = 20e-3
+BIAS_TOL = 0.05
+BIAS_FLOOR = 5e-6
+FAILED_US = 1000.0
+
+
+def at(t, v, instant):
+    return float(np.interp(instant, t, v))
+
+
+def bias_settle(t, ibias, start, stop):
+    """Time from start until the bias current stays within 5% of its value
+    at stop, or None when that value is under the absolute floor."""
+    window = (t >= start) & (t <= stop)
+    final = ibias[window][-1]
+    if final < BIAS_FLOOR:
+        return None
+    return settle_time(t[window], ibias[window], final, BIAS_TOL * final, start)
+
+
+def measure(folder):
+    data = read_wrdata(folder / "startup.dat", ["vdd", "vout_cm", "idd", "ibias"])
+    t, vdd, vcm, idd, ibias = (data[name] for name in
+                               ("time", "vdd", "vout_cm", "idd", "ibias"))
+    if t[-1] < EN_RISE + 4e-6:
+        raise MeasureError(f"record ends at {t[-1]:g} s")
+    floor = bench.idd_floor_ma() * 1e-3
+
+    # bias after the ramp and after the enable
+    from_ramp = bias_settle(t, ibias, RAMP_END, EN_FALL)
+    from_enable = bias_settle(t, ibias, EN_RISE, t[-1])
+    bench.emit("ibias_ua", ibias[-1] * 1e6)
+    if from_ramp is None or from_enable is None:
+        bias_us = FAILED_US
+    else:
+        bias_us = 1e6 * max(from_ramp, from_enable)
+
+    # powered up with EN high: settled before EN falls
+    cm_ramp = at(t, vcm, EN_FALL - 10e-9)
+    idd_ramp = at(t, idd, EN_FALL - 10e-9)
+    bench.emit("vcm_ramp_v", cm_ramp)
+    bench.emit("idd_ramp_ma", idd_ramp * 1e3)
+    ramp_ok = abs(cm_ramp - VCM_TARGET) <= VCM_TOL and idd_ramp >= floor
+
+    # from EN rising, counted only while the supply current is alive
+    alive = idd >= floor
+    window = t >= EN_RISE
+    try:
+        cm_us = 1e6 * settle_time(t[window], vcm[window], VCM_TARGET, VCM_TOL,
+                                  EN_RISE, ok=alive[window])
+    except MeasureError as error:
+        print(f"common mode not settled: {error}", file=sys.stderr)
+        cm_us = FAILED_US
+    if not ramp_ok:
+        print("not settled at the end of the supply ramp", file=sys.stderr)
+        cm_us = FAILED_US
+
+    settled = t >= t[-1] - 1e-6
+    idd_final = float(np.mean(idd[settled]))
+    bench.emit("idd_ma", idd_final * 1e3)
+    bench.emit("bias_settle_us", bias_us)
+    bench.emit("cm_settle_us", cm_us)
+    power_mw = float(np.mean(vdd[settled] * idd[settled])) * 1e3
+    if idd_final < floor:
+        print("supply current under its floor: power not judged", file=sys.stderr)
+        power_mw = 99.0
+    bench.emit("power_mw", power_mw)
+
+
+bench.main(measure)

@@ -1,0 +1,55 @@
+small_h    transimpedance, bandwidth and peaking, range H
+* ---------------------------------------------------------------------------
+* small_h.sp    ac transimpedance, range H
+* ---------------------------------------------------------------------------
+
+.lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.include ../circuit/tia_bias.spice
+.include ../circuit/tia_ota.spice
+.include ../circuit/tia_cmfb.spice
+.include ../circuit/tia_feedback.spice
+.include ../circuit/tia_core.spice
+.include ../circuit/tia.spice
+.include fixture.spice
+
+vsup vdd 0 {vdd}
+ven  en_drive  0 {vdd}
+vrng rng_drive 0 {vdd}
+
+* iin_p - iin_n = 1 A
+iinp vref inp dc 0 ac 0.5 0
+iinn vref inn dc 0 ac 0.5 180
+
+xdut vdd 0 inp inn outp outn vcm en rng tia
+
+* copy of the 5 kohm branch resistor, to scale the TG's share
+xrref rref 0 0 sky130_fd_pr__res_high_po w=1.41 l=20.2
+vrref rref 0 0.1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+op
+let idd_ma = -i(vsup) * 1e3
+let cmc_ua = @m.xdut.xcore.xota.xcm2a.msky130_fd_pr__nfet_01v8[id] * 1e6
+let vsd_tail1 = v(vdd) - v(xdut.xcore.xota.tail1)
+let vsd_tail_cmfb = v(vdd) - v(xdut.xcore.xcmfb.tail)
+let vout_cm = (v(outp) + v(outn)) / 2
+let r_branch_ohm = 0.1 / -i(vrref)
+print idd_ma cmc_ua vsd_tail1 vsd_tail_cmfb vout_cm r_branch_ohm
+
+ac dec 40 1k 200Meg
+let zt = v(outp) - v(outn)
+wrdata small.dat zt
+
+* TG over branch resistance, from the ac drop at 100 kHz
+let drop_tg = abs(v(xdut.xfb.midp) - v(inn))
+let drop_branch = abs(v(outp) - v(xdut.xfb.midp))
+let share = drop_tg / drop_branch
+meas ac tg_ratio find share at=100k
+.endc
+
+.end

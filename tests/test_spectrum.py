@@ -1,0 +1,239 @@
+# ---------------------------------------------------------------------------
+# test_spectrum.py    coherent spectrum, harmonics and IM3
+# ---------------------------------------------------------------------------
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tiameas.spectrum import coherent, common_frequency, harmonic_dbc, im3_dbc
+from tiameas.spice import MeasureError, read_wrdata
+
+CASES = Path(__file__).parent / "cases" / Path(__file__).stem
+F0 = 1e6
+
+
+@pytest.fixture
+def case_dir(request):
+    directory = CASES / request.node.name
+    shutil.rmtree(directory, ignore_errors=True)
+    directory.mkdir(parents=True)
+    return directory
+
+
+def run_ngspice(directory, deck):
+    if shutil.which("ngspice") is None:
+        pytest.skip("ngspice not on PATH")
+    (directory / "deck.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=directory,
+                          capture_output=True, text=True, timeout=120)
+    (directory / "deck.log").write_text(done.stdout + done.stderr)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return done.stdout
+
+
+def uneven_time(duration, max_step, seed=7):
+    """Time axis with steps between a quarter and all of max_step."""
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.25, 1.0, int(2 * duration / max_step) + 10) * max_step
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    t = t[t < duration]
+    return np.append(t, duration)
+
+
+def db(ratio):
+    return 20 * np.log10(ratio)
+
+
+# ---------------------------------------------------------------------------
+# Coherent spectrum
+# ---------------------------------------------------------------------------
+
+def test_bins_hold_peak_amplitude_phase_and_offset():
+    t = uneven_time(12 / F0, 1 / F0 / 200)
+    start = t[-1] - 8 / F0
+    v = 0.25 + 0.4 * np.cos(2 * np.pi * F0 * (t - start) + 0.7) \
+        + 0.03 * np.cos(2 * np.pi * 3 * F0 * (t - start) - 1.1)
+    bins = coherent(t, v, F0, 8)
+    assert bins.size == 129
+    assert bins[0] == pytest.approx(0.25, abs=1e-9)
+    assert bins[1] == pytest.approx(0.4 * np.exp(0.7j), abs=1e-8)
+    assert bins[3] == pytest.approx(0.03 * np.exp(-1.1j), abs=1e-8)
+    assert abs(bins[2]) < 1e-8
+
+
+def test_clean_sine_is_below_minus_100_dbc():
+    t = uneven_time(10.37 / F0, 1 / F0 / 200)
+    v = 0.3 * np.sin(2 * np.pi * F0 * t + 0.4)
+    bins = coherent(t, v, F0, 8)
+    assert np.max(db(abs(bins[2:]) / abs(bins[1]))) < -100
+    for n in (2, 3, 5):
+        assert harmonic_dbc(t, v, F0, n, 8) < -100
+
+
+def test_only_the_last_periods_count():
+    t = uneven_time(10 / F0, 1 / F0 / 200)
+    distorted = t < 4 / F0
+    fundamental = np.sin(2 * np.pi * F0 * t)
+    v = fundamental + np.where(distorted, 0.5, 1e-3) * np.sin(2 * np.pi * 2 * F0 * t)
+    assert harmonic_dbc(t, v, F0, 2, 6) == pytest.approx(-60.0, abs=0.1)
+    assert harmonic_dbc(t, v, F0, 2, 10) > -20
+
+
+def test_periods_points_and_record_length_are_checked():
+    t = uneven_time(5 / F0, 1 / F0 / 200)
+    v = np.sin(2 * np.pi * F0 * t)
+    with pytest.raises(MeasureError, match="shorter"):
+        coherent(t, v, F0, 6)
+    with pytest.raises(MeasureError, match="whole number"):
+        coherent(t, v, F0, 2.5)
+    with pytest.raises(MeasureError, match="points"):
+        coherent(t, v, F0, 2, points=32)
+    with pytest.raises(MeasureError, match="above zero"):
+        coherent(t, v, -F0, 2)
+    with pytest.raises(MeasureError, match="increasing"):
+        coherent(t[::-1], v, F0, 2)
+    assert abs(coherent(t, v, F0, 5)[1]) == pytest.approx(1.0, abs=1e-8)
+
+
+# ---------------------------------------------------------------------------
+# Harmonics
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("hd2_db, hd3_db", [(-40.0, -60.0), (-72.5, -55.0)])
+def test_harmonics_of_known_amplitude(hd2_db, hd3_db):
+    t = uneven_time(9.5 / F0, 1 / F0 / 200)
+    amplitude = 0.35
+    v = amplitude * (np.sin(2 * np.pi * F0 * t)
+                     + 10 ** (hd2_db / 20) * np.cos(2 * np.pi * 2 * F0 * t + 0.3)
+                     + 10 ** (hd3_db / 20) * np.sin(2 * np.pi * 3 * F0 * t - 2.0))
+    assert harmonic_dbc(t, v, F0, 2, 8) == pytest.approx(hd2_db, abs=0.1)
+    assert harmonic_dbc(t, v, F0, 3, 8) == pytest.approx(hd3_db, abs=0.1)
+    assert harmonic_dbc(t, v, F0, 4, 8) < -100
+
+
+def test_harmonic_order_must_be_two_or_more():
+    t = uneven_time(3 / F0, 1 / F0 / 200)
+    v = np.sin(2 * np.pi * F0 * t)
+    for n in (1, 0, 2.5):
+        with pytest.raises(MeasureError, match="harmonic"):
+            harmonic_dbc(t, v, F0, n, 2)
+
+
+def test_ngspice_polynomial_harmonics(case_dir):
+    amplitude, a2, a3 = 0.5, 0.02, 0.004
+    deck = f"""* polynomial on a 1 MHz sine
+v1 in 0 dc 0 sin(0 {amplitude} 1meg)
+b1 out 0 v = v(in) + {a2}*v(in)*v(in) + {a3}*v(in)*v(in)*v(in)
+r1 out 0 1k
+.options reltol=1e-6 vntol=1e-10
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5n 10u 0 5n
+wrdata tran.txt v(out)
+.endc
+.end
+"""
+    run_ngspice(case_dir, deck)
+    data = read_wrdata(case_dir / "tran.txt")
+    t, v = data["time"], data["v(out)"]
+    assert np.max(np.diff(t)) <= 5.01e-9
+    fundamental = amplitude + 0.75 * a3 * amplitude ** 3
+    hd2 = db(a2 * amplitude ** 2 / 2 / fundamental)
+    hd3 = db(a3 * amplitude ** 3 / 4 / fundamental)
+    assert harmonic_dbc(t, v, F0, 2, 8) == pytest.approx(hd2, abs=0.1)
+    assert harmonic_dbc(t, v, F0, 3, 8) == pytest.approx(hd3, abs=0.1)
+    assert harmonic_dbc(t, v, F0, 4, 8) < -100
+
+
+# ---------------------------------------------------------------------------
+# Two-tone IM3
+# ---------------------------------------------------------------------------
+
+F1 = 1.0e6
+F2 = 1.1e6
+
+
+def two_tone(t, a1, a2, low_product, high_product):
+    """Tones at F1 and F2 with products at 2*F1 - F2 and 2*F2 - F1."""
+    return (a1 * np.sin(2 * np.pi * F1 * t) + a2 * np.sin(2 * np.pi * F2 * t + 0.5)
+            + low_product * np.cos(2 * np.pi * (2 * F1 - F2) * t + 1.0)
+            + high_product * np.sin(2 * np.pi * (2 * F2 - F1) * t - 0.2))
+
+
+def test_common_frequency():
+    assert common_frequency(1.0e6, 1.1e6) == pytest.approx(1e5, rel=1e-12)
+    assert common_frequency(1.05e6, 1.1e6) == pytest.approx(5e4, rel=1e-12)
+    assert common_frequency(1.5, 2.5) == pytest.approx(0.5, rel=1e-12)
+    assert common_frequency(10.1e6, 10.3e6) == pytest.approx(1e5, rel=1e-12)
+
+
+@pytest.mark.parametrize("low_db, high_db", [(-60.0, -70.0), (-70.0, -60.0)],
+                         ids=["low_worse", "high_worse"])
+def test_im3_picks_the_worse_product(low_db, high_db):
+    t = uneven_time(4.3 / (F2 - F1), 1 / F2 / 200)
+    tone = 0.1
+    v = two_tone(t, tone, tone, tone * 10 ** (low_db / 20), tone * 10 ** (high_db / 20))
+    assert im3_dbc(t, v, F1, F2, 4) == pytest.approx(-60.0, abs=0.1)
+    assert im3_dbc(t, v, F2, F1, 4) == pytest.approx(-60.0, abs=0.1)
+
+
+def test_im3_is_relative_to_the_mean_tone_power():
+    t = uneven_time(3 / (F2 - F1), 1 / F2 / 200)
+    a1, a2, product = 0.2, 0.05, 2e-5
+    v = two_tone(t, a1, a2, product, product / 3)
+    expected = 10 * np.log10(product ** 2 / ((a1 ** 2 + a2 ** 2) / 2))
+    assert im3_dbc(t, v, F1, F2, 3) == pytest.approx(expected, abs=0.1)
+
+
+def test_im3_window_over_a_gcd_finer_than_the_difference():
+    f1, f2 = 1.05e6, 1.1e6
+    t = uneven_time(2 / 5e4, 1 / f2 / 200)
+    v = (0.1 * np.sin(2 * np.pi * f1 * t) + 0.1 * np.sin(2 * np.pi * f2 * t)
+         + 1e-4 * np.sin(2 * np.pi * (2 * f2 - f1) * t))
+    assert im3_dbc(t, v, f1, f2, 2) == pytest.approx(-60.0, abs=0.1)
+
+
+def test_ngspice_cubic_two_tone(case_dir):
+    a1, a2, a3 = 0.2, 0.1, 0.05
+    deck = f"""* cubic on two tones at 1.0 and 1.1 MHz
+v1 in mid dc 0 sin(0 {a1} 1meg)
+v2 mid 0 dc 0 sin(0 {a2} 1.1meg)
+b1 out 0 v = v(in) + {a3}*v(in)*v(in)*v(in)
+r1 out 0 1k
+.options reltol=1e-6 vntol=1e-10
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 4n 30u 0 4n
+wrdata tran.txt v(out)
+.endc
+.end
+"""
+    run_ngspice(case_dir, deck)
+    data = read_wrdata(case_dir / "tran.txt")
+    t, v = data["time"], data["v(out)"]
+    tone1 = a1 + a3 * (0.75 * a1 ** 3 + 1.5 * a1 * a2 ** 2)
+    tone2 = a2 + a3 * (0.75 * a2 ** 3 + 1.5 * a2 * a1 ** 2)
+    low = 0.75 * a3 * a1 ** 2 * a2
+    high = 0.75 * a3 * a1 * a2 ** 2
+    assert low > high
+    expected = 10 * np.log10(low ** 2 / ((tone1 ** 2 + tone2 ** 2) / 2))
+    assert im3_dbc(t, v, F1, F2, 2) == pytest.approx(expected, abs=0.1)
+
+
+def test_im3_bad_requests_raise():
+    t = uneven_time(2 / (F2 - F1), 1 / F2 / 200)
+    v = two_tone(t, 0.1, 0.1, 1e-4, 1e-4)
+    with pytest.raises(MeasureError, match="shorter"):
+        im3_dbc(t, v, F1, F2, 3)
+    with pytest.raises(MeasureError, match="differ"):
+        im3_dbc(t, v, F1, F1, 1)
+    with pytest.raises(MeasureError, match="positive"):
+        im3_dbc(t, v, 1e6, 2.5e6, 1)
