@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tiameas import bench, read_wrdata
-from tiameas.spectrum import coherent
+from tiameas.figures import tone_transimpedance_db, worst_error
 from tiameas.spice import MeasureError
 
 F0 = 100e3
@@ -35,14 +35,13 @@ def measure(folder):
         bench.emit("zt_err_db", 99.0)
         return
 
-    worst = 0.0
+    levels, targets = [], []
     for name, (end, target_db) in WINDOWS.items():
-        kept = t <= end + 1e-12
-        bins = coherent(t[kept], vout[kept], F0, PERIODS)
-        zt_db = 20 * np.log10(abs(bins[1]) / IIN_PEAK)
+        zt_db = tone_transimpedance_db(t, vout, F0, PERIODS, end, IIN_PEAK)
         bench.emit(f"zt_{name}_db", zt_db)
-        worst = max(worst, abs(zt_db - target_db))
-    bench.emit("zt_err_db", worst)
+        levels.append(zt_db)
+        targets.append(target_db)
+    bench.emit("zt_err_db", worst_error(levels, targets))
 
 
 bench.main(measure)

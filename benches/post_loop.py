@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tiameas import bench, read_wrdata
 from tiameas.loop import middlebrook, phase_margin, ti_from, tv_from
-from tiameas.settle import settle_time
+from tiameas.figures import worst_settle
 from tiameas.spice import MeasureError
 
 # kick: 20 uA into each output from 2 to 5 us, record to 8 us
@@ -32,15 +32,6 @@ def loop_gain(folder, mode):
     return freq, T
 
 
-def edge_settle(t, v, start, stop, tol_min):
-    """Settling after one edge, to a tenth of its own excursion."""
-    window = (t >= start - 20e-9) & (t <= stop)
-    final = v[window][-1]
-    excursion = np.max(np.abs(v[window] - final))
-    tol = max(KICK_SHARE * excursion, tol_min)
-    return settle_time(t[window], v[window], final, tol, start), excursion
-
-
 def measure(folder):
     figures = bench.log_figures(folder)
     if not bench.alive(figures):
@@ -56,12 +47,8 @@ def measure(folder):
     # the kick covers the common-mode loops left inside the plant
     kick = read_wrdata(folder / "loop_kick.dat", ["vcm_out", "idd"])
     t = kick["time"]
-    worst_vcm = worst_idd = 0.0
-    for start, stop in KICK_EDGES:
-        settle, excursion = edge_settle(t, kick["vcm_out"], start, stop, VCM_TOL_MIN)
-        worst_vcm = max(worst_vcm, settle)
-        settle, _ = edge_settle(t, kick["idd"], start, stop, IDD_TOL_MIN)
-        worst_idd = max(worst_idd, settle)
+    worst_vcm = worst_settle(t, kick["vcm_out"], KICK_EDGES, KICK_SHARE, VCM_TOL_MIN)
+    worst_idd = worst_settle(t, kick["idd"], KICK_EDGES, KICK_SHARE, IDD_TOL_MIN)
 
     bench.emit("fc_diff_mhz", fc_diff / 1e6)
     bench.emit("t600k_db", 20 * np.log10(np.abs(np.interp(600e3, freq, np.abs(T_diff)))))

@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tiameas import bench, read_wrdata
+from tiameas.figures import floored_settle
 from tiameas.settle import settle_time
 from tiameas.spice import MeasureError
 
@@ -27,16 +28,6 @@ def at(t, v, instant):
     return float(np.interp(instant, t, v))
 
 
-def bias_settle(t, ibias, start, stop):
-    """Time from start until the bias current stays within 5% of its value
-    at stop, or None when that value is under the absolute floor."""
-    window = (t >= start) & (t <= stop)
-    final = ibias[window][-1]
-    if final < BIAS_FLOOR:
-        return None
-    return settle_time(t[window], ibias[window], final, BIAS_TOL * final, start)
-
-
 def measure(folder):
     data = read_wrdata(folder / "startup.dat", ["vdd", "vout_cm", "idd", "ibias"])
     t, vdd, vcm, idd, ibias = (data[name] for name in
@@ -46,13 +37,10 @@ def measure(folder):
     floor = bench.idd_floor_ma() * 1e-3
 
     # bias after the ramp and after the enable
-    from_ramp = bias_settle(t, ibias, RAMP_END, EN_FALL)
-    from_enable = bias_settle(t, ibias, EN_RISE, t[-1])
+    bias = floored_settle(t, ibias, [(RAMP_END, EN_FALL), (EN_RISE, t[-1])],
+                          BIAS_TOL, BIAS_FLOOR)
     bench.emit("ibias_ua", ibias[-1] * 1e6)
-    if from_ramp is None or from_enable is None:
-        bias_us = FAILED_US
-    else:
-        bias_us = 1e6 * max(from_ramp, from_enable)
+    bias_us = FAILED_US if bias is None else 1e6 * bias
 
     # powered up with EN high: settled before EN falls
     cm_ramp = at(t, vcm, EN_FALL - 10e-9)

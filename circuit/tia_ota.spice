@@ -32,11 +32,11 @@ xtail3 tail3 nbias VSS VSS sky130_fd_pr__nfet_01v8 w=450 l=0.5 nf=90 ad=130 as=1
 xin1a x1a INP tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=20 ad=58 as=58 pd=440 ps=440 $ gm1 2.1 mS at 150 uA, 200 um2 for flicker
 xin1b x1b INN tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=20 ad=58 as=58 pd=440 ps=440 $ matched to xin1a
 
-xld1a x1a x1a sd1a VSS sky130_fd_pr__nfet_01v8 w=272 l=4 nf=8 ad=19.7 as=19.7 pd=145 ps=145 $ 4 units of 34/4, 544 um2 for flicker
-xld1b x1b x1b sd1b VSS sky130_fd_pr__nfet_01v8 w=272 l=4 nf=8 ad=19.7 as=19.7 pd=145 ps=145
-xlc1a x1a x1b sc1a VSS sky130_fd_pr__nfet_01v8 w=204 l=4 nf=6 ad=14.8 as=14.8 pd=109 ps=109 $ 3 units, cancels 3/4 of the diode conductance
-xlc1b x1b x1a sc1b VSS sky130_fd_pr__nfet_01v8 w=204 l=4 nf=6 ad=14.8 as=14.8 pd=109 ps=109
-xrd1a sd1a VSS VSS sky130_fd_pr__res_high_po w=1.41 l=8 $ degeneration, about 0.2 V drop
+xld1a x1a x1a sd1a VSS sky130_fd_pr__nfet_01v8 w=272 l=4 nf=8 ad=39.4 as=39.4 pd=290 ps=290 $ 8 units of 34/4, wide to keep tail3 low at ff_hot
+xld1b x1b x1b sd1b VSS sky130_fd_pr__nfet_01v8 w=272 l=4 nf=8 ad=39.4 as=39.4 pd=290 ps=290
+xlc1a x1a x1b sc1a VSS sky130_fd_pr__nfet_01v8 w=204 l=4 nf=6 ad=29.6 as=29.6 pd=218 ps=218 $ 6 units, cancels 3/4 of the diode conductance
+xlc1b x1b x1a sc1b VSS sky130_fd_pr__nfet_01v8 w=204 l=4 nf=6 ad=29.6 as=29.6 pd=218 ps=218
+xrd1a sd1a VSS VSS sky130_fd_pr__res_high_po w=1.41 l=8 $ degeneration, 0.18 V, short to keep tail3 low at ff_hot
 xrd1b sd1b VSS VSS sky130_fd_pr__res_high_po w=1.41 l=8
 xrc1a sc1a VSS VSS sky130_fd_pr__res_high_po w=1.41 l=10.8 $ scaled 4/3 from the diode's
 xrc1b sc1b VSS VSS sky130_fd_pr__res_high_po w=1.41 l=10.8

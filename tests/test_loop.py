@@ -2,37 +2,13 @@
 # test_loop.py    Middlebrook loop gain and phase margin
 # ---------------------------------------------------------------------------
 
-import shutil
-import subprocess
-from pathlib import Path
-
 import numpy as np
 import pytest
 from scipy.optimize import brentq
 
+from conftest import run_ngspice
 from tiameas.loop import middlebrook, phase_margin, ti_from, tv_from
 from tiameas.spice import MeasureError, read_wrdata
-
-CASES = Path(__file__).parent / "cases" / Path(__file__).stem
-
-
-@pytest.fixture
-def case_dir(request):
-    directory = CASES / request.node.name
-    shutil.rmtree(directory, ignore_errors=True)
-    directory.mkdir(parents=True)
-    return directory
-
-
-def run_ngspice(directory, deck):
-    if shutil.which("ngspice") is None:
-        pytest.skip("ngspice not on PATH")
-    (directory / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=directory,
-                          capture_output=True, text=True, timeout=120)
-    (directory / "deck.log").write_text(done.stdout + done.stderr)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return done.stdout
 
 
 # ---------------------------------------------------------------------------

@@ -2,37 +2,14 @@
 # test_spectrum.py    coherent spectrum, harmonics and IM3
 # ---------------------------------------------------------------------------
 
-import shutil
-import subprocess
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+from conftest import run_ngspice
 from tiameas.spectrum import coherent, common_frequency, harmonic_dbc, im3_dbc
 from tiameas.spice import MeasureError, read_wrdata
 
-CASES = Path(__file__).parent / "cases" / Path(__file__).stem
 F0 = 1e6
-
-
-@pytest.fixture
-def case_dir(request):
-    directory = CASES / request.node.name
-    shutil.rmtree(directory, ignore_errors=True)
-    directory.mkdir(parents=True)
-    return directory
-
-
-def run_ngspice(directory, deck):
-    if shutil.which("ngspice") is None:
-        pytest.skip("ngspice not on PATH")
-    (directory / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=directory,
-                          capture_output=True, text=True, timeout=120)
-    (directory / "deck.log").write_text(done.stdout + done.stderr)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return done.stdout
 
 
 def uneven_time(duration, max_step, seed=7):

@@ -2,16 +2,12 @@
 # test_spice.py    wrdata reader and figure parser against ngspice
 # ---------------------------------------------------------------------------
 
-import shutil
-import subprocess
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+from conftest import run_ngspice
 from tiameas.spice import MeasureError, parse_figures, read_wrdata, require
 
-CASES = Path(__file__).parent / "cases" / Path(__file__).stem
 R_OHM = 1e3
 C_FARAD = 1e-9
 TAU = R_OHM * C_FARAD
@@ -21,25 +17,6 @@ DELAY = 1e-6
 # ---------------------------------------------------------------------------
 # ngspice runs
 # ---------------------------------------------------------------------------
-
-@pytest.fixture
-def case_dir(request):
-    directory = CASES / request.node.name
-    shutil.rmtree(directory, ignore_errors=True)
-    directory.mkdir(parents=True)
-    return directory
-
-
-def run_ngspice(directory, deck):
-    if shutil.which("ngspice") is None:
-        pytest.skip("ngspice not on PATH")
-    (directory / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=directory,
-                          capture_output=True, text=True, timeout=120)
-    (directory / "deck.log").write_text(done.stdout + done.stderr)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return done.stdout
-
 
 def rc_deck(control):
     return f"""* rc low-pass

@@ -35,6 +35,17 @@ def corner():
     return name
 
 
+def temperature():
+    """Temperature of the run in C, from SIGNOFF_TEMP."""
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise MeasureError("SIGNOFF_TEMP is not set")
+    try:
+        return float(text)
+    except ValueError as error:
+        raise MeasureError(f"SIGNOFF_TEMP = {text!r} is not a number") from error
+
+
 def idd_floor_ma(name=None):
     """70% of the expected supply current at a corner."""
     name = corner() if name is None else name

@@ -1,0 +1,52 @@
+# ---------------------------------------------------------------------------
+# noise.py    input-referred noise and device contributions
+# ---------------------------------------------------------------------------
+
+import math
+import re
+
+from tiameas.spice import MeasureError
+
+BOLTZMANN = 1.380649e-23
+
+_DEVICE = (re.compile(r"onoise\.m\.(\S+)\.msky130_fd_pr__\w+"),
+           re.compile(r"onoise_r\.(\S+)\.r(?:body|head)"))
+_LINE = re.compile(r"^(onoise\S*)\s*=\s*(\S+)", re.MULTILINE)
+
+
+def input_noise(vn_out, zt):
+    """Input-referred noise current: output density over |transimpedance|,
+    both taken for vout_diff and iin_p - iin_n at one frequency."""
+    if not (math.isfinite(vn_out) and math.isfinite(zt)):
+        raise MeasureError("output noise or transimpedance is not finite")
+    if vn_out <= 0 or zt <= 0:
+        raise MeasureError("output noise and transimpedance must be above zero")
+    return vn_out / zt
+
+
+def contributions(text):
+    """Output noise power of each device, summed over its parts, from the
+    'print all' listing of a one-point .noise run."""
+    parts = {}
+    for name, value in _LINE.findall(text):
+        for pattern in _DEVICE:
+            device = pattern.fullmatch(name)
+            if device:
+                try:
+                    power = float(value)
+                except ValueError as error:
+                    raise MeasureError(f"{name}: {value!r} is not a number") from error
+                if not math.isfinite(power) or power < 0:
+                    raise MeasureError(f"{name}: {power} is not a noise power")
+                parts[device.group(1)] = parts.get(device.group(1), 0.0) + power
+                break
+    if not parts:
+        raise MeasureError("no device contributions in the noise listing")
+    return parts
+
+
+def resistor_noise(rf, temp_c):
+    """Input-referred noise of the two feedback resistors, 8kT/Rf."""
+    if not rf > 0:
+        raise MeasureError(f"feedback resistance {rf} must be above zero")
+    return math.sqrt(8 * BOLTZMANN * (temp_c + 273.15) / rf)
