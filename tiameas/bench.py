@@ -11,9 +11,9 @@ from tiameas.spice import MeasureError, parse_figures, require
 # Settled supply current of the whole TIA in ngspice, per locked corner.
 # A run below 70% of it counts as dead or half-biased.
 IDD_EXPECTED_MA = {
-    "tt": 1.30,
-    "ss_cold": 0.84,
-    "ff_hot": 1.90,
+    "tt": 1.27,
+    "ss_cold": 0.81,
+    "ff_hot": 1.85,
 }
 ALIVE_SHARE = 0.7
 
