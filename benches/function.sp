@@ -27,7 +27,7 @@ xdut vdd 0 inp inn outp outn vcm en rng tia
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 
 save outp outn i(vsup)
 tran 10n 80u 0 10n uic

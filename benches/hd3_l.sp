@@ -26,7 +26,7 @@ xdut vdd 0 inp inn outp outn vcm en rng tia
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 
 op
 let idd_ma = -i(vsup) * 1e3

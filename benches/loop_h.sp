@@ -21,13 +21,16 @@ xbias vdd 0 en ib_ota ib_cmfb tia_bias
 xcore vdd 0 inp inn ap an outp outn vcm ib_ota ib_cmfb en tia_core
 xfb   vdd 0 inp inn outp outn rng tia_feedback
 
-* wire loads of the top level
+* wire loads of the top level, as in tia.spice
 cw_ibo ib_ota 0 30f
 cw_ibc ib_cmfb 0 30f
 cw_inp inp 0 40f
 cw_inn inn 0 40f
 cw_op  outp 0 40f
 cw_on  outn 0 40f
+cw_en  en   0 30f
+cw_vcm vcm  0 20f
+cw_rng rng  0 20f
 
 * injection: series voltage from a to b, shunt current into b
 vinjp outp ap dc 0 ac 0
@@ -39,7 +42,7 @@ iinjn 0 outn dc 0 ac 0 pulse(0 20u 2u 5n 5n 3u 10u)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 
 op
 let idd_ma = -i(vsup) * 1e3

@@ -24,7 +24,7 @@ xdut vdd 0 inp inn outp outn vcm en rng tia
 
 .control
 set num_threads=1
-option numdgt=7
+option numdgt=12
 
 op
 let idd_ma = -i(vsup) * 1e3

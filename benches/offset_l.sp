@@ -23,7 +23,7 @@ xdut vdd 0 inp inn outp outn vcm en rng tia
 
 .control
 set num_threads=1
-option numdgt=7
+option numdgt=12
 
 * The operating point is taken at the end of a short transient, so a
 * failed op cannot leave the bias dead unnoticed.

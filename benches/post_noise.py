@@ -15,8 +15,8 @@ from tiameas.spice import MeasureError
 
 SHOWN = 6
 FEEDBACK = re.compile(r"\.xfb\.x(rf|rh|tg)")
-# poly flicker and the TG keep the feedback share a little off 8kT/Rf
-RF_AGREEMENT = 0.15
+# the TG and poly flicker move the share slightly off 8kT/Rf
+RF_AGREEMENT = 0.05
 
 
 def measure(folder):

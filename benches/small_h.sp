@@ -30,7 +30,7 @@ vrref rref 0 0.1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 
 op
 let idd_ma = -i(vsup) * 1e3

@@ -30,7 +30,7 @@ vrref rref 0 0.1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 
 save outp outn vdd xdut.xbias.nr i(vsup) i(vrref)
 tran 5n 16u 0 5n uic

@@ -8,9 +8,9 @@
 * Enable decode and clamps
 * ---------------------------------------------------------------------------
 
-xinvp enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvp enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, EN is static
 xinvn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xclpp pg  EN  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclpp pg  EN  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short gate for a firm off state
 xclpn ng  enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------------------
@@ -22,7 +22,7 @@ xp1 pg pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=28  l=0.5 nf=2 ad=4.1  as=4.1  p
 xp2 ng pg nr  VDD sky130_fd_pr__pfet_01v8_lvt w=112 l=0.5 nf=8 ad=16.2 as=16.2 pd=128 ps=128 $ K = 4, so gm of xp1 is 1/Rs
 xrs nr VDD VSS sky130_fd_pr__res_high_po w=1.41 l=40 $ Rs about 9 kohm, sets 10 uA
 xn1 pg ng VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ long unit for mirror accuracy
-xn2 ng ng VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
+xn2 ng ng VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ 1:1 with xn1
 
 * ---------------------------------------------------------------------------
 * Start-up branch

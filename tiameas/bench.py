@@ -2,6 +2,7 @@
 # bench.py    run folder, printed figures and supply gating
 # ---------------------------------------------------------------------------
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -41,9 +42,12 @@ def temperature():
     if text is None:
         raise MeasureError("SIGNOFF_TEMP is not set")
     try:
-        return float(text)
+        value = float(text)
     except ValueError as error:
         raise MeasureError(f"SIGNOFF_TEMP = {text!r} is not a number") from error
+    if not math.isfinite(value):
+        raise MeasureError(f"SIGNOFF_TEMP = {text!r} is not finite")
+    return value
 
 
 def idd_floor_ma(name=None):
@@ -59,7 +63,7 @@ def log_figures(folder):
     path = Path(folder) / "run.log"
     try:
         text = path.read_text()
-    except OSError as error:
+    except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"{path}: cannot read ({error})") from error
     return parse_figures(text)
 

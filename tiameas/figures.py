@@ -81,6 +81,8 @@ def floored_settle(t, v, windows, share, floor):
         raise MeasureError("no windows given")
     worst = 0.0
     for start, stop in windows:
+        if not start < stop <= t[-1] + 1e-15:
+            raise MeasureError(f"window {start:g} to {stop:g} s outside the record")
         window = (t >= start) & (t <= stop)
         if np.count_nonzero(window) < 2:
             raise MeasureError(f"window {start:g} to {stop:g} s holds under 2 samples")

@@ -26,19 +26,23 @@ def input_noise(vn_out, zt):
 
 def contributions(text):
     """Output noise power of each device, summed over its parts, from the
-    'print all' listing of a one-point .noise run."""
+    'print all' listing of a one-point .noise run.
+
+    ngspice lists every part as a density in V/rtHz unless sqrnoise is
+    set, so each is squared before the parts of a device add up.
+    """
     parts = {}
     for name, value in _LINE.findall(text):
         for pattern in _DEVICE:
             device = pattern.fullmatch(name)
             if device:
                 try:
-                    power = float(value)
+                    density = float(value)
                 except ValueError as error:
                     raise MeasureError(f"{name}: {value!r} is not a number") from error
-                if not math.isfinite(power) or power < 0:
-                    raise MeasureError(f"{name}: {power} is not a noise power")
-                parts[device.group(1)] = parts.get(device.group(1), 0.0) + power
+                if not math.isfinite(density) or density < 0:
+                    raise MeasureError(f"{name}: {density} is not a noise density")
+                parts[device.group(1)] = parts.get(device.group(1), 0.0) + density ** 2
                 break
     if not parts:
         raise MeasureError("no device contributions in the noise listing")
@@ -49,4 +53,6 @@ def resistor_noise(rf, temp_c):
     """Input-referred noise of the two feedback resistors, 8kT/Rf."""
     if not rf > 0:
         raise MeasureError(f"feedback resistance {rf} must be above zero")
+    if not temp_c > -273.15:
+        raise MeasureError(f"temperature {temp_c} C is not above absolute zero")
     return math.sqrt(8 * BOLTZMANN * (temp_c + 273.15) / rf)

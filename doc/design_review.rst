@@ -1,0 +1,155 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst    review findings and what covers them
+.. ---------------------------------------------------------------------------
+
+Design review
+=============
+
+1. Findings on the plan
+-----------------------
+
+The plan was reviewed from the specification and the plan alone, before any
+circuit existed, by hand calculation and two one-device simulations. The table
+below gives each finding with its failing case, its severity, the fix carried
+by the design and the test or run that now covers it. Figures are from the
+schematic in the whole run ``signoff run signoff/tia.toml`` recorded in
+``doc/results.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - high
+     - Bandwidth falls where R and C are high and GBW is low. At ss_cold the
+       margin of bw_h is about 4%, and a 300 ohm TG would take all of it.
+     - LVT PMOS constant-gm bias, so gm1 follows 1/R. LVT TG, NMOS of
+       32/0.15, 67 ohm at ss_cold. The 5 kohm branch is shortened so that
+       range H gives 72 dBohm with the TG.
+     - Rows bw_l and bw_h at ss_cold (0.737 and 3.65 MHz). Row tg_resistance
+       from small_h. The crossings are not run yet and stand in
+       signoff/pending.
+   * - R2
+     - high
+     - Stage-1 loads of 1 um length give noise_l near 11 pA/rtHz.
+     - Stage 1 at 300 uA, LVT input pair of 400/0.5, loads of 272/4 and
+       204/4 with source degeneration.
+     - Rows noise_l and noise_h at every corner (worst 3.07 and 5.05 pA/rtHz
+       at ff_hot). The noise benches print their six largest contributors.
+   * - R3
+     - high
+     - A bias that never starts passes every start-up row, because a dead
+       circuit rests at 0.7 V and draws no power.
+     - Settling counts only while the supply current is above 70% of its
+       expected value. The bias current must end above 5 uA. Every bench
+       checks the supply current before it prints, and prints failing
+       figures for a dead circuit.
+     - Fault bias_no_startup removes the start-up branch and must fail
+       bias_start. It does in the whole run.
+   * - R4
+     - high
+     - Start-up stretches to 4 to 7 us at ss_cold.
+     - Budget of 3 us at ss_cold. The CMFB starts from a clamped CMC node.
+     - Rows startup_l, startup_h and bias_start at ss_cold (0.80, 0.74 and
+       0.03 us).
+   * - R5
+     - medium
+     - Miller capacitance falls at ff_hot while the loads do not, so the
+       phase margin drops towards 55 degrees.
+     - 65.8 degrees at tt with 6 mS of gmf per side.
+     - Rows pm_diff_l and pm_diff_h at ff_hot (60.5 and 60.3 degrees). The
+       extracted core is not drawn yet.
+   * - R6
+     - medium
+     - The Miller capacitors close a common-mode loop through stage 1 with no
+       sign flip. It can regenerate when the path through stage 2 and the
+       output PMOS is stronger than that through gmf.
+     - No gmf1 pair. The common-mode kick in the loop benches judges the
+       inner loops.
+     - Rows kick_vcm_l, kick_vcm_h, kick_idd_l and kick_idd_h, and the pm_cm
+       rows, at every corner.
+   * - R7
+     - medium
+     - A resistive midpoint driving the stage-1 load gates is a two-pole loop
+       with 11 to 14 degrees of margin.
+     - Stage 1 and stage 2 set their common mode with diode and cross-coupled
+       loads, without a local loop.
+     - The kick rows above show no ringing (settled within 0.16 us).
+   * - R8
+     - medium
+     - A gmf1 PMOS pair into the stage-2 outputs leaves triode at ff_hot.
+     - SMC only, so there is no gmf1 pair.
+     - None needed while gmf1 is absent.
+   * - R9
+     - medium
+     - A CMFB that can only sink misses 20 mV when the output mirrors drift
+       apart.
+     - The CMFB error amplifier drives NMOS sinks at the stage-2 outputs from
+       a 20 uA nominal point in a 0 to 40 uA range, with an integrating
+       output for a small static error.
+     - Rows cm_static and cmc_current at every corner (0.701 to 0.706 V,
+       14.8 to 19.3 uA).
+   * - R10
+     - medium
+     - A PMOS pair with its gates at 0.7 V keeps only about 0.17 V of tail VSD
+       at ss_cold.
+     - LVT PMOS pairs with L of 0.5 um and wide tails.
+     - Rows tail_vsd_ota and tail_vsd_cmfb at ss_cold (0.300 and 0.288 V).
+   * - R11
+     - low
+     - The one-pole bandwidth formula of the plan did not give its table.
+     - The plan states its two-pole estimate.
+     - None needed.
+
+2. Cases of the second reading
+------------------------------
+
+A second reading of the plan raised four cases. Each was checked against the
+circuit and the benches as they stand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - No.
+     - Case
+     - Resolution
+     - Test or run
+   * - C1
+     - On the extracted core the OTA outputs and the CMFB sense resistors meet
+       inside the cell, so a probe at the core pins cannot open the CMFB loop.
+     - tia_core has its own sense ports SNSP and SNSN, joined to OUTP and OUTN
+       only in tia. The loop benches inject between the core outputs and that
+       joint, so both the feedback network and the CMFB are on the far side.
+     - loop_l and loop_h (pm_cm rows). The post-layout runs must use the same
+       break, which is written into their pending row.
+   * - C2
+     - The common-mode kick had no pass criterion, so a nearly unstable inner
+       loop could ring while both ac margins pass.
+     - After each edge of the kick, the output common mode and the supply
+       current must settle to a tenth of their largest excursion within
+       1 us. When either does not, the loop bench prints pm_cm_deg = 0.
+     - Rows kick_vcm_l, kick_vcm_h, kick_idd_l and kick_idd_h, and the pm_cm
+       rows.
+   * - C3
+     - A single .noise source between INP and INN gives half the differential
+       input and halves the figure.
+     - in_pa is the differential output density at 500 kHz over
+       abs(vout_diff / (iin_p - iin_n)) at 500 kHz from an ac run of the same
+       deck. The feedback resistors' share of it must agree with the 8kT/Rf of
+       both sides within 5%, or the bench fails.
+     - noise_l and noise_h print rf_noise_pa and rf_expected_pa (1.288 and
+       1.292 pA/rtHz in L at tt).
+   * - C4
+     - A core that powers up wrongly with EN high is reset by the EN step
+       before it is judged.
+     - Before EN falls, the start-up bench requires the output common mode
+       within 20 mV of 0.7 V and the supply current above 70%. Otherwise it
+       prints a failing cm_settle_us.
+     - startup_l and startup_h print vcm_ramp_v and idd_ramp_ma (0.703 V and
+       1.27 mA at tt).

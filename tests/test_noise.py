@@ -1,0 +1,209 @@
+# ---------------------------------------------------------------------------
+# test_noise.py    input-referred noise and device contributions
+# ---------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from conftest import run_ngspice
+from tiameas.noise import BOLTZMANN, contributions, input_noise, resistor_noise
+from tiameas.spice import MeasureError, parse_figures, require
+
+KELVIN_27C = 300.15
+
+
+def nanovolts(densities):
+    """Densities in nV/rtHz."""
+    return {name: value * 1e9 for name, value in densities.items()}
+
+
+def nanovolts_squared(powers):
+    """Powers in nV^2/Hz."""
+    return {name: value * 1e18 for name, value in powers.items()}
+
+
+# ---------------------------------------------------------------------------
+# Input-referred noise
+# ---------------------------------------------------------------------------
+
+def test_input_noise_is_output_density_over_transimpedance():
+    assert input_noise(5.0594312e-08, 1.7400182e+04) * 1e12 == pytest.approx(2.9076887, rel=1e-7)
+    assert input_noise(2e-8, 2e4) * 1e12 == pytest.approx(1.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("vn_out, zt", [(0.0, 2e4), (-1e-8, 2e4), (1e-8, 0.0), (1e-8, -2e4),
+                                        (math.nan, 2e4), (1e-8, math.inf)])
+def test_input_noise_bad_values_raise(vn_out, zt):
+    with pytest.raises(MeasureError):
+        input_noise(vn_out, zt)
+
+
+# ---------------------------------------------------------------------------
+# Feedback resistor noise
+# ---------------------------------------------------------------------------
+
+def test_resistor_noise_is_sqrt_8kt_over_r():
+    assert resistor_noise(20e3, 27.0) * 1e12 == pytest.approx(1.2875, abs=5e-5)
+    assert resistor_noise(5e3, 27.0) * 1e12 == pytest.approx(2.5750, abs=5e-5)
+    assert resistor_noise(20e3, -40.0) * 1e12 == pytest.approx(1.1347, abs=5e-5)
+    assert resistor_noise(20e3, 125.0) * 1e12 == pytest.approx(1.4828, abs=5e-5)
+
+
+@pytest.mark.parametrize("rf, temp_c", [(0.0, 27.0), (-20e3, 27.0), (math.nan, 27.0),
+                                        (20e3, -300.0), (20e3, math.nan)])
+def test_resistor_noise_bad_values_raise(rf, temp_c):
+    with pytest.raises(MeasureError):
+        resistor_noise(rf, temp_c)
+
+
+# ---------------------------------------------------------------------------
+# Contributions of a listing
+# ---------------------------------------------------------------------------
+
+# Laid out as ngspice 45 prints it with the sky130 models. A device total is
+# the root sum square of its parts, so 3-4-5 and 5-12-13 keep the sums exact.
+LISTING = """frequency = 5.0000000e+05
+inoise_spectrum = 2.9076887e-12
+onoise.m.xdut.xota.xin1a.msky130_fd_pr__nfet_01v8 = 5.0000000e-09
+onoise.m.xdut.xota.xin1a.msky130_fd_pr__nfet_01v8.1overf = 3.0000000e-09
+onoise.m.xdut.xota.xin1a.msky130_fd_pr__nfet_01v8.id = 4.0000000e-09
+onoise.m.xdut.xota.xin1a.msky130_fd_pr__nfet_01v8.rd = 0.0000000e+00
+onoise.m.xdut.xfb.xtgpp.msky130_fd_pr__pfet_01v8_lvt = 2.0000000e-09
+onoise.m.xdut.xfb.xtgpp.msky130_fd_pr__pfet_01v8_lvt.id = 2.0000000e-09
+onoise_r.xdut.xfb.xrfp.rbody = 1.2000000e-08
+onoise_r.xdut.xfb.xrfp.rbody_1overf = 0.0000000e+00
+onoise_r.xdut.xfb.xrfp.rbody_thermal = 1.2000000e-08
+onoise_r.xdut.xfb.xrfp.rhead = 5.0000000e-09
+onoise_r.xdut.xfb.xrfp.rhead_1overf = 0.0000000e+00
+onoise_r.xdut.xfb.xrfp.rhead_thermal = 5.0000000e-09
+onoise_rvcm = 1.0000000e-09
+onoise_rvcm_thermal = 1.0000000e-09
+onoise_spectrum = 1.4106736e-08
+"""
+
+
+def test_parts_add_as_powers():
+    parts = nanovolts_squared(contributions(LISTING))
+    assert sorted(parts) == ["xdut.xfb.xrfp", "xdut.xfb.xtgpp", "xdut.xota.xin1a"]
+    assert parts["xdut.xota.xin1a"] == pytest.approx(25.0, rel=1e-9)
+    assert parts["xdut.xfb.xtgpp"] == pytest.approx(4.0, rel=1e-9)
+    assert parts["xdut.xfb.xrfp"] == pytest.approx(169.0, rel=1e-9)
+
+
+def test_device_powers_sum_to_the_output_density_squared():
+    parts = nanovolts_squared(contributions(LISTING))
+    listed = nanovolts(parse_figures(LISTING))
+    # onoise_rvcm is a top-level source resistor that no pattern takes
+    total = sum(parts.values()) + listed["onoise_rvcm"] ** 2
+    assert total == pytest.approx(listed["onoise_spectrum"] ** 2, rel=1e-7)
+
+
+def test_listing_without_contributions_raises():
+    with pytest.raises(MeasureError, match="no device contributions"):
+        contributions("")
+    with pytest.raises(MeasureError, match="no device contributions"):
+        contributions("frequency = 5.0000000e+05\n"
+                      "onoise_rvcm = 1.0000000e-09\n"
+                      "onoise_spectrum = 1.0000000e-09\n")
+
+
+@pytest.mark.parametrize("token, reason", [("1.2000000e-08x", "not a number"),
+                                           ("abc", "not a number"),
+                                           ("-1.2000000e-08", "not a noise density"),
+                                           ("nan", "not a noise density"),
+                                           ("inf", "not a noise density")])
+def test_garbled_contribution_raises(token, reason):
+    text = LISTING.replace("rbody = 1.2000000e-08", f"rbody = {token}")
+    assert text != LISTING
+    with pytest.raises(MeasureError, match=reason):
+        contributions(text)
+
+
+# ---------------------------------------------------------------------------
+# Real ngspice listings
+# ---------------------------------------------------------------------------
+
+# Two 20 kohm poly-style resistors, each split in body and head as the
+# sky130 subcircuits are, fed by noiseless transconductors. 1 V at vin gives
+# +0.5 A into p and -0.5 A into n, so v(out) is 20 kohm per ampere of
+# differential input.
+DIVIDER_DECK = """* two feedback resistors on a differential current
+vin in 0 dc 0 ac 1
+gp 0 p in 0 0.5
+gn n 0 in 0 0.5
+.subckt poly_res a b
+rbody a mid 15k
+rhead mid b 5k
+.ends
+xrfp p 0 poly_res
+xrfn n 0 poly_res
+eout out 0 p n 1
+.control
+set num_threads=1
+ac lin 1 500k 500k
+let zt = abs(v(out))
+print zt
+noise v(out) vin lin 1 500k 500k 1
+let vn_out = onoise_spectrum
+print vn_out
+print all > parts.txt
+.endc
+.end
+"""
+
+
+def test_ngspice_resistor_pair_gives_8kt_over_r(case_dir):
+    figures = parse_figures(run_ngspice(case_dir, DIVIDER_DECK))
+    parts = nanovolts_squared(contributions((case_dir / "parts.txt").read_text()))
+    four_kt_r = 4 * BOLTZMANN * KELVIN_27C * 20e3 * 1e18
+
+    assert sorted(parts) == ["xrfn", "xrfp"]
+    assert parts["xrfp"] == pytest.approx(four_kt_r, rel=1e-5)
+    assert parts["xrfn"] == pytest.approx(four_kt_r, rel=1e-5)
+
+    vn_out = require(figures, "vn_out")
+    zt = require(figures, "zt")
+    assert zt == pytest.approx(20e3, rel=1e-9)
+    assert sum(parts.values()) == pytest.approx((vn_out * 1e9) ** 2, rel=1e-5)
+    in_pa = input_noise(vn_out, zt) * 1e12
+    assert in_pa == pytest.approx(resistor_noise(20e3, 27.0) * 1e12, rel=1e-5)
+    assert in_pa == pytest.approx(1.2875, abs=5e-5)
+
+
+# BSIM4 inside a subcircuit of the sky130 name, loaded by a split resistor
+MOS_DECK = """* common-source stage with a bsim4 device
+vdd d 0 dc 1.8
+vin g 0 dc 0.9 ac 1
+.model nch nmos level=54 version=4.8
+.subckt sky130_fd_pr__nfet_01v8 d g s b
+msky130_fd_pr__nfet_01v8 d g s b nch w=2u l=0.5u
+.ends
+.subckt poly_res a b
+rbody a mid 4k
+rhead mid b 1k
+.ends
+xm1 out g 0 0 sky130_fd_pr__nfet_01v8
+xload d out poly_res
+.control
+set num_threads=1
+noise v(out) vin lin 1 500k 500k 1
+print all > parts.txt
+.endc
+.end
+"""
+
+
+def test_ngspice_bsim4_parts_are_not_counted_twice(case_dir):
+    run_ngspice(case_dir, MOS_DECK)
+    text = (case_dir / "parts.txt").read_text()
+    listed = nanovolts(parse_figures(text))
+    parts = nanovolts_squared(contributions(text))
+    total = "onoise.m.xm1.msky130_fd_pr__nfet_01v8"
+
+    assert sorted(parts) == ["xload", "xm1"]
+    assert listed[total + ".id"] > 0 and listed[total + ".1overf"] > 0
+    assert parts["xm1"] == pytest.approx(listed[total] ** 2, rel=1e-5)
+    assert parts["xload"] == pytest.approx(listed["onoise_r.xload.rbody"] ** 2
+                                           + listed["onoise_r.xload.rhead"] ** 2, rel=1e-9)
+    assert sum(parts.values()) == pytest.approx(listed["onoise_spectrum"] ** 2, rel=1e-5)
