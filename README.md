@@ -77,7 +77,7 @@ same run at ss_cold and ff_hot is recorded in `doc/results.rst`.
 | hd3_l | hd3_l | at most -55 dBc | -81.2 dBc | schematic |
 | startup_l | startup_l | at most 3 us | 0.51 us | schematic |
 | startup_h | startup_h | at most 3 us | 0.53 us | schematic |
-| bias_start | startup_l | at most 3 us | 0.017 us | schematic |
+| bias_start | startup_l | at most 3 us | 0.018 us | schematic |
 | power | startup_l | at most 3.0 mW | 2.28 mW | schematic |
 | function_tt | function | at most 2 dB | 0.10 dB | schematic |
 | function | function | at most 2 dB | 0.10 dB | schematic |
