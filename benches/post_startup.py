@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tiameas import bench, read_wrdata
 from tiameas.figures import floored_settle
-from tiameas.settle import settle_time
+from tiameas.settle import NotSettled, settle_time
 from tiameas.spice import MeasureError
 
 RAMP_END = 2e-6
@@ -55,7 +55,7 @@ def measure(folder):
     try:
         cm_us = 1e6 * settle_time(t[window], vcm[window], VCM_TARGET, VCM_TOL,
                                   EN_RISE, ok=alive[window])
-    except MeasureError as error:
+    except NotSettled as error:
         print(f"common mode not settled: {error}", file=sys.stderr)
         cm_us = FAILED_US
     if not ramp_ok:

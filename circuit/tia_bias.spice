@@ -30,7 +30,7 @@ xn2 ng ng VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ 
 
 * A weak pull-up lifts su while the NMOS gate is low, and xs3 then draws
 * current out of the PMOS diode. Once ng rises, xs2 holds su near ground.
-xs1 su enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ about 1 uA, weak against xs2
+xs1 su enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.7 ps=1.7 $ about 1.4 uA, weak against xs2
 xs2 su ng  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ strong at the running gate voltage
 xs3 pg su  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ start-up injector
 xs4 su enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds su low while disabled

@@ -8,6 +8,10 @@ from tiameas import checks
 from tiameas.spice import MeasureError
 
 
+class NotSettled(MeasureError):
+    """A valid record that does not settle before its end."""
+
+
 def _start(t, t0):
     if not t[0] <= t0 <= t[-1]:
         raise MeasureError(f"t0 = {t0:g} s outside the record, {t[0]:g} to {t[-1]:g} s")
@@ -39,7 +43,7 @@ def settle_time(t, v, target, tol, t0, ok=None, hold=0.0):
             raise MeasureError(f"ok needs {t.size} booleans")
         good &= ok
     if not good[-1]:
-        raise MeasureError(
+        raise NotSettled(
             f"not settled at the end of the record, t = {t[-1]:g} s, "
             f"v - target = {error[-1]:.4g}")
 
