@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tiameas import bench, read_wrdata
-from tiameas.loop import middlebrook, phase_margin, ti_from, tv_from
+from tiameas.loop import gain_margin, middlebrook, phase_margin, ti_from, tv_from
 from tiameas.figures import worst_settle
 from tiameas.settle import NotSettled
 from tiameas.spice import MeasureError
@@ -50,11 +50,13 @@ def measure(folder):
         bench.emit("kick_vcm_us", FAILED_US)
         bench.emit("kick_idd_us", FAILED_US)
         bench.emit("pm_diff_deg", 0.0)
+        bench.emit("gm_diff_db", 0.0)
         bench.emit("pm_cm_deg", 0.0)
         return
 
     freq, T_diff = loop_gain(folder, "d")
     pm_diff, fc_diff = phase_margin(freq, T_diff)
+    gm_diff, f180_diff = gain_margin(freq, T_diff)
     freq, T_cm = loop_gain(folder, "c")
     pm_cm, fc_cm = phase_margin(freq, T_cm)
 
@@ -65,11 +67,15 @@ def measure(folder):
     worst_idd = kick_settle(t, kick["idd"], IDD_TOL_MIN)
 
     bench.emit("fc_diff_mhz", fc_diff / 1e6)
-    bench.emit("t600k_db", 20 * np.log10(np.abs(np.interp(600e3, freq, np.abs(T_diff)))))
+    bench.emit("f180_diff_mhz", f180_diff / 1e6)
+    # loop gain at the band edges of both ranges
+    for name, edge in (("t600k_db", 600e3), ("t700k_db", 700e3), ("t3m5_db", 3.5e6)):
+        bench.emit(name, 20 * np.log10(np.interp(edge, freq, np.abs(T_diff))))
     bench.emit("fc_cm_mhz", fc_cm / 1e6)
     bench.emit("kick_vcm_us", worst_vcm)
     bench.emit("kick_idd_us", worst_idd)
     bench.emit("pm_diff_deg", pm_diff)
+    bench.emit("gm_diff_db", gm_diff)
     if max(worst_vcm, worst_idd) > KICK_SETTLE_US:
         print("common-mode kick rings past 1 us: pm_cm_deg set to 0", file=sys.stderr)
         pm_cm = 0.0

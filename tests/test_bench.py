@@ -3,6 +3,8 @@
 # ---------------------------------------------------------------------------
 
 import sys
+import tomllib
+from pathlib import Path
 
 import pytest
 
@@ -79,17 +81,33 @@ def test_garbled_temperature_raises(signoff_env, text, reason):
 # Supply current floor
 # ---------------------------------------------------------------------------
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def locked_corners():
+    limits = tomllib.loads((ROOT / "signoff" / "tia.limits.toml").read_text())
+    return [corner["name"] for corner in limits["corner"]]
+
+
+def expected(name):
+    table, share = bench.supply_table()
+    return table[name], share
+
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold")
 
 
 def test_every_locked_corner_has_an_expected_current():
-    assert sorted(bench.IDD_EXPECTED_MA) == sorted(CORNERS)
-    assert all(value > 0 for value in bench.IDD_EXPECTED_MA.values())
+    table, share = bench.supply_table()
+    assert share == 0.7
+    assert set(locked_corners()) <= set(table)
+    assert sorted(locked_corners()) == sorted(CORNERS)
+    assert all(value > 0 for value in table.values())
 
 
 @pytest.mark.parametrize("name", CORNERS)
 def test_floor_is_70_percent_of_the_expected_current(signoff_env, name):
-    floor_ma = 0.7 * bench.IDD_EXPECTED_MA[name]
+    floor_ma = 0.7 * expected(name)[0]
     signoff_env.setenv("SIGNOFF_CORNER", name)
     assert bench.idd_floor_ma() == pytest.approx(floor_ma, rel=1e-12)
     assert bench.idd_floor_ma(name) == pytest.approx(floor_ma, rel=1e-12)
@@ -98,7 +116,7 @@ def test_floor_is_70_percent_of_the_expected_current(signoff_env, name):
 def test_named_corner_overrides_the_environment(signoff_env):
     signoff_env.setenv("SIGNOFF_CORNER", "tt")
     for name in ("ff_hot", "ss_cold"):
-        floor_ma = 0.7 * bench.IDD_EXPECTED_MA[name]
+        floor_ma = 0.7 * expected(name)[0]
         assert bench.idd_floor_ma(name) == pytest.approx(floor_ma, rel=1e-12)
 
 
@@ -114,9 +132,29 @@ def test_unknown_or_missing_corner_has_no_floor(signoff_env):
         bench.alive({"idd_ma": 1.3})
 
 
+@pytest.mark.parametrize("text, reason", [
+    ("", "alive_share"),
+    ("alive_share = 0.7\n", "idd_expected_ma"),
+    ("alive_share = 1.5\n[idd_expected_ma]\ntt = 1.2\n", "alive_share"),
+    ("alive_share = 0.7\n[idd_expected_ma]\ntt = -1.2\n", "above zero"),
+    ("alive_share = 0.7\n[idd_expected_ma]\ntt = \"1.2\"\n", "above zero"),
+    ("alive_share = 0.7\n[idd_expected_ma\ntt = 1.2\n", "cannot read"),
+])
+def test_garbled_supply_file_raises(case_dir, text, reason):
+    path = case_dir / "supply.toml"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=reason):
+        bench.idd_floor_ma("tt", path)
+
+
+def test_missing_supply_file_raises(case_dir):
+    with pytest.raises(MeasureError, match="cannot read"):
+        bench.idd_floor_ma("tt", case_dir / "absent.toml")
+
+
 @pytest.mark.parametrize("name", CORNERS)
 def test_alive_compares_against_the_corner_floor(signoff_env, name):
-    floor_ma = 0.7 * bench.IDD_EXPECTED_MA[name]
+    floor_ma = 0.7 * expected(name)[0]
     above = floor_ma * 1.001
     below = floor_ma * 0.999
     signoff_env.setenv("SIGNOFF_CORNER", name)
@@ -156,8 +194,8 @@ def test_missing_or_garbled_run_log_raises(case_dir):
 
 
 def test_ngspice_supply_current_gates_by_corner(case_dir, signoff_env):
-    idd_ma = 1.05 * 0.7 * bench.IDD_EXPECTED_MA["tt"]
-    assert 0.7 * bench.IDD_EXPECTED_MA["ff_hot"] > idd_ma
+    idd_ma = 1.05 * 0.7 * expected("tt")[0]
+    assert 0.7 * expected("ff_hot")[0] > idd_ma
     deck = f"""* 1.8 V supply drawing 5% over the tt floor
 vsup vdd 0 dc 1.8
 rload vdd 0 {1.8 / idd_ma}k

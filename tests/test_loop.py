@@ -7,7 +7,7 @@ import pytest
 from scipy.optimize import brentq
 
 from conftest import run_ngspice
-from tiameas.loop import middlebrook, phase_margin, ti_from, tv_from
+from tiameas.loop import gain_margin, middlebrook, phase_margin, ti_from, tv_from
 from tiameas.spice import MeasureError, read_wrdata
 
 
@@ -298,3 +298,48 @@ def test_bad_axes_raise():
     broken[3] = np.nan
     with pytest.raises(MeasureError, match="NaN"):
         phase_margin(freq, broken)
+
+
+# ---------------------------------------------------------------------------
+# Gain margin
+# ---------------------------------------------------------------------------
+
+def three_pole(freq, dc, p1, p2):
+    s = 2j * np.pi * freq
+    return dc / ((1 + s / (2 * np.pi * p1)) * (1 + s / (2 * np.pi * p2)) ** 2)
+
+
+def test_gain_margin_of_a_known_three_pole_loop():
+    # phase reaches -180 where the double pole turns 90 degrees, at p2,
+    # and |T| there is dc * p1 / p2 / 2 for p1 << p2
+    freq = np.logspace(3, 10, 3000)
+    T = three_pole(freq, 1000.0, 1e5, 1e8)
+    gm_db, f180 = gain_margin(freq, T)
+    assert f180 == pytest.approx(1.0e8, rel=2e-3)
+    assert gm_db == pytest.approx(20 * np.log10(2.0), abs=0.02)
+
+
+def test_gain_margin_takes_the_worst_loop_in_both_orders():
+    freq = np.logspace(3, 10, 3000)
+    weak = three_pole(freq, 1000.0, 1e5, 1e8)
+    strong = three_pole(freq, 4000.0, 1e5, 1e8)
+    assert gain_margin(freq, strong)[0] < gain_margin(freq, weak)[0] - 11.0
+    assert gain_margin(freq, strong)[0] == pytest.approx(20 * np.log10(0.5), abs=0.02)
+
+
+def test_gain_margin_of_a_swapped_sign_is_not_a_pass():
+    # an inverted loop starts next to +180 degrees and falls from there,
+    # so no crossing of -180 is found and the measurement fails
+    freq = np.logspace(3, 10, 3000)
+    T = -three_pole(freq, 1000.0, 1e5, 1e8)
+    with pytest.raises(MeasureError, match="never crosses"):
+        gain_margin(freq, T)
+
+
+def test_gain_margin_without_a_phase_crossing_raises():
+    freq = np.logspace(3, 7, 200)
+    T = 100.0 / (1 + 2j * np.pi * freq / 1e5)
+    with pytest.raises(MeasureError, match="never crosses"):
+        gain_margin(freq, T)
+    with pytest.raises(MeasureError):
+        gain_margin(freq, np.full(freq.size, np.nan + 0j))

@@ -5,18 +5,13 @@
 import math
 import os
 import sys
+import tomllib
 from pathlib import Path
 
 from tiameas.spice import MeasureError, parse_figures, require
 
-# Settled supply current of the whole TIA in ngspice, per locked corner.
-# A run below 70% of it counts as dead or half-biased.
-IDD_EXPECTED_MA = {
-    "tt": 1.27,
-    "ss_cold": 0.81,
-    "ff_hot": 1.85,
-}
-ALIVE_SHARE = 0.7
+# Settled supply current per corner, kept beside the benches as design data
+SUPPLY_FILE = Path(__file__).resolve().parent.parent / "benches" / "supply.toml"
 
 
 def run_dir():
@@ -50,12 +45,33 @@ def temperature():
     return value
 
 
-def idd_floor_ma(name=None):
-    """70% of the expected supply current at a corner."""
+def supply_table(path=None):
+    """Expected supply current in mA per corner and the alive share."""
+    path = SUPPLY_FILE if path is None else Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from error
+    share = data.get("alive_share")
+    table = data.get("idd_expected_ma")
+    if not isinstance(share, float) or not 0 < share < 1:
+        raise MeasureError(f"{path}: alive_share must be a number between 0 and 1")
+    if not isinstance(table, dict) or not table:
+        raise MeasureError(f"{path}: no [idd_expected_ma] table")
+    for name, value in table.items():
+        if not isinstance(value, (int, float)) or not value > 0:
+            raise MeasureError(f"{path}: expected current of {name!r} must be above zero")
+    return {name: float(value) for name, value in table.items()}, share
+
+
+def idd_floor_ma(name=None, path=None):
+    """Share of the expected supply current at a corner below which the
+    circuit counts as dead."""
     name = corner() if name is None else name
-    if name not in IDD_EXPECTED_MA:
+    table, share = supply_table(path)
+    if name not in table:
         raise MeasureError(f"no expected supply current for corner {name!r}")
-    return ALIVE_SHARE * IDD_EXPECTED_MA[name]
+    return share * table[name]
 
 
 def log_figures(folder):

@@ -94,3 +94,40 @@ def phase_margin(freq, T):
         pm = 180.0 + phase[k] + x * (phase[k + 1] - phase[k])
         margins.append((float(pm), float(f_cross)))
     return min(margins)
+
+
+# ---------------------------------------------------------------------------
+# Gain margin
+# ---------------------------------------------------------------------------
+
+def gain_margin(freq, T):
+    """Worst gain margin over the crossings of the phase through -180
+    degrees (and every 360 degrees from it).
+
+    GM = -20 log10 |T| at each crossing, in dB, with the phase unwrapped
+    as in phase_margin and both interpolated in log f. Returns
+    (gm_db, f_cross_hz) of the smallest margin.
+    """
+    freq = checks.scale(freq, "freq", positive=True)
+    T = checks.trace(T, freq.size, "T", kind=complex)
+    magnitude = np.abs(T)
+    if np.any(magnitude == 0):
+        raise MeasureError("|T| is zero at some frequency")
+
+    level = np.log(magnitude)
+    phase = np.degrees(np.unwrap(np.angle(T)))
+    # distance above the nearest -180 + k*360 line below each sample
+    turns = np.floor((phase + 180.0) / 360.0)
+    edges = np.flatnonzero(turns[:-1] != turns[1:])
+    if edges.size == 0:
+        raise MeasureError("the phase of T never crosses -180 degrees")
+
+    margins = []
+    log_freq = np.log(freq)
+    for k in edges:
+        line = 360.0 * max(turns[k], turns[k + 1]) - 180.0
+        x = (phase[k] - line) / (phase[k] - phase[k + 1])
+        f_cross = np.exp(log_freq[k] + x * (log_freq[k + 1] - log_freq[k]))
+        gm_db = -20.0 / np.log(10.0) * (level[k] + x * (level[k + 1] - level[k]))
+        margins.append((float(gm_db), float(f_cross)))
+    return min(margins)
