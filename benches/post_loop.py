@@ -10,10 +10,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tiameas import bench, read_wrdata
-from tiameas.loop import gain_margin, middlebrook, phase_margin, ti_from, tv_from
+from tiameas.loop import gain_margin, injected_loop, phase_margin
 from tiameas.figures import worst_settle
 from tiameas.settle import NotSettled
-from tiameas.spice import MeasureError
 
 # kick: 20 uA into each output from 2 to 5 us, record to 8 us
 FAILED_US = 1000.0
@@ -22,16 +21,6 @@ KICK_SETTLE_US = 1.0
 KICK_SHARE = 0.1
 VCM_TOL_MIN = 0.5e-3
 IDD_TOL_MIN = 2e-6
-
-
-def loop_gain(folder, mode):
-    volts = read_wrdata(folder / f"loop_{mode}v.dat", ["va", "vb"])
-    amps = read_wrdata(folder / f"loop_{mode}i.dat", ["ia", "ib"])
-    freq = volts["frequency"]
-    if not np.allclose(freq, amps["frequency"], rtol=1e-9):
-        raise MeasureError(f"loop_{mode}: the two injections differ in frequency")
-    T = middlebrook(tv_from(volts["va"], volts["vb"]), ti_from(amps["ia"], amps["ib"]))
-    return freq, T
 
 
 def kick_settle(t, v, tol_min):
@@ -54,10 +43,10 @@ def measure(folder):
         bench.emit("pm_cm_deg", 0.0)
         return
 
-    freq, T_diff = loop_gain(folder, "d")
+    freq, T_diff = injected_loop(folder, "d")
     pm_diff, fc_diff = phase_margin(freq, T_diff)
     gm_diff, f180_diff = gain_margin(freq, T_diff)
-    freq, T_cm = loop_gain(folder, "c")
+    freq, T_cm = injected_loop(folder, "c")
     pm_cm, fc_cm = phase_margin(freq, T_cm)
 
     # the kick covers the common-mode loops left inside the plant

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# post_offset.py    output offset of one sample, supply checked first
+# post_offset.py    output offset and common mode of one sample
 # ---------------------------------------------------------------------------
 
 import sys
@@ -17,8 +17,10 @@ def measure(folder):
     if not bench.alive(figures):
         print("supply current under its floor", file=sys.stderr)
         bench.emit("vos_mv", FAILED_MV)
+        bench.emit("vcm_v", 0.0)
         return
     bench.emit("vos_mv", require(figures, "vout_mv"))
+    bench.emit("vcm_v", require(figures, "vout_cm"))
 
 
 bench.main(measure)

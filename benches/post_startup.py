@@ -10,8 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tiameas import bench, read_wrdata
-from tiameas.figures import floored_settle
-from tiameas.settle import NotSettled, settle_time
+from tiameas.figures import floored_settle, largest_excursion, startup_cm
 from tiameas.spice import MeasureError
 
 RAMP_END = 2e-6
@@ -42,25 +41,23 @@ def measure(folder):
     bench.emit("ibias_ua", ibias[-1] * 1e6)
     bias_us = FAILED_US if bias is None else 1e6 * bias
 
-    # powered up with EN high: settled before EN falls
+    # settled by the supply ramp with EN high, and again after EN rises
     cm_ramp = at(t, vcm, EN_FALL - 10e-9)
     idd_ramp = at(t, idd, EN_FALL - 10e-9)
     bench.emit("vcm_ramp_v", cm_ramp)
     bench.emit("idd_ramp_ma", idd_ramp * 1e3)
-    ramp_ok = abs(cm_ramp - VCM_TARGET) <= VCM_TOL and idd_ramp >= floor
+    from_ramp, from_enable = startup_cm(t, vcm, idd, floor, RAMP_END, EN_FALL - 10e-9,
+                                        EN_RISE, VCM_TARGET, VCM_TOL)
+    for name, value in (("cm_ramp_us", from_ramp), ("cm_enable_us", from_enable)):
+        if value is None:
+            print(f"{name}: common mode not settled", file=sys.stderr)
+        bench.emit(name, FAILED_US if value is None else 1e6 * value)
+    cm_us = FAILED_US if None in (from_ramp, from_enable) else 1e6 * max(from_ramp, from_enable)
 
-    # from EN rising, counted only while the supply current is alive
-    alive = idd >= floor
-    window = t >= EN_RISE
-    try:
-        cm_us = 1e6 * settle_time(t[window], vcm[window], VCM_TARGET, VCM_TOL,
-                                  EN_RISE, ok=alive[window])
-    except NotSettled as error:
-        print(f"common mode not settled: {error}", file=sys.stderr)
-        cm_us = FAILED_US
-    if not ramp_ok:
-        print("not settled at the end of the supply ramp", file=sys.stderr)
-        cm_us = FAILED_US
+    # dip or overshoot of the output common mode after enable
+    excursion, extreme = largest_excursion(t, vcm, VCM_TARGET, EN_RISE)
+    bench.emit("cm_excursion_mv", excursion * 1e3)
+    bench.emit("cm_extreme_v", extreme)
 
     settled = t >= t[-1] - 1e-6
     idd_final = float(np.mean(idd[settled]))

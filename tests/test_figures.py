@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from tiameas.figures import (edge_settle, floored_settle, tone_transimpedance_db,
-                             worst_error, worst_settle)
+from tiameas.figures import (edge_settle, floored_settle, largest_excursion, startup_cm,
+                             tone_transimpedance_db, worst_error, worst_settle)
 from tiameas.spice import MeasureError
 
 
@@ -300,3 +300,96 @@ def test_start_up_nan_samples_raise():
     ibias[START_T.size // 3] = np.nan
     with pytest.raises(MeasureError, match="NaN"):
         floored_settle(START_T, ibias, START_WINDOWS, BIAS_SHARE, BIAS_FLOOR)
+
+
+# ---------------------------------------------------------------------------
+# Output common mode at start-up
+# ---------------------------------------------------------------------------
+
+VCM = 0.7
+VCM_TOL = 20e-3
+IDD_ON = 1.3e-3
+IDD_FLOOR = 0.7 * IDD_ON
+
+
+def output_cm(t, tau_ramp, tau_enable, dip=0.6):
+    """Output common mode that starts dip below 0.7 V at the end of the
+    ramp and at EN rising, and recovers with its own time constant."""
+    after_ramp = VCM - dip * np.exp(-(t - RAMP_END) / tau_ramp)
+    after_enable = VCM - dip * np.exp(-(t - EN_RISE) / tau_enable)
+    return np.select([t < RAMP_END, t <= EN_FALL, t < EN_RISE],
+                     [VCM, after_ramp, VCM], after_enable)
+
+
+def supply(t, on_ramp=IDD_ON, on_enable=IDD_ON):
+    return np.select([t < RAMP_END, t <= EN_FALL, t < EN_RISE],
+                     [0.0, on_ramp, 0.0], on_enable)
+
+
+def dip_settle(tau, dip=0.6):
+    return tau * np.log(dip / VCM_TOL)
+
+
+def test_late_settling_after_the_ramp_is_seen():
+    # 1.5 us after EN rising, but 3.4 us after the supply ramp
+    vcm = output_cm(START_T, 1.0e-6, 0.44e-6)
+    from_ramp, from_enable = startup_cm(START_T, vcm, supply(START_T), IDD_FLOOR,
+                                        RAMP_END, EN_FALL, EN_RISE, VCM, VCM_TOL)
+    assert from_ramp * 1e6 == pytest.approx(dip_settle(1.0e-6) * 1e6, abs=0.01)
+    assert from_enable * 1e6 == pytest.approx(dip_settle(0.44e-6) * 1e6, abs=0.01)
+    assert max(from_ramp, from_enable) > 3e-6 > from_enable
+
+
+@pytest.mark.parametrize("tau_ramp, tau_enable", [(0.3e-6, 0.7e-6), (0.7e-6, 0.3e-6)],
+                         ids=["slow_enable", "slow_ramp"])
+def test_each_phase_keeps_its_own_settling(tau_ramp, tau_enable):
+    vcm = output_cm(START_T, tau_ramp, tau_enable)
+    from_ramp, from_enable = startup_cm(START_T, vcm, supply(START_T), IDD_FLOOR,
+                                        RAMP_END, EN_FALL, EN_RISE, VCM, VCM_TOL)
+    assert from_ramp == pytest.approx(dip_settle(tau_ramp), rel=1e-3)
+    assert from_enable == pytest.approx(dip_settle(tau_enable), rel=1e-3)
+
+
+def test_common_mode_not_settled_before_en_falls_gives_none():
+    vcm = output_cm(START_T, 3e-6, 0.3e-6)
+    from_ramp, from_enable = startup_cm(START_T, vcm, supply(START_T), IDD_FLOOR,
+                                        RAMP_END, EN_FALL, EN_RISE, VCM, VCM_TOL)
+    assert from_ramp is None
+    assert from_enable == pytest.approx(dip_settle(0.3e-6), rel=1e-3)
+
+
+@pytest.mark.parametrize("dead", ["ramp", "enable"])
+def test_dead_supply_never_counts_as_settled(dead):
+    # a dead circuit rests at 0.7 V, so only the supply current tells
+    vcm = np.full(START_T.size, VCM)
+    currents = {"on_ramp": IDD_ON, "on_enable": IDD_ON}
+    currents[f"on_{dead}"] = 0.5 * IDD_ON
+    result = startup_cm(START_T, vcm, supply(START_T, **currents), IDD_FLOOR,
+                        RAMP_END, EN_FALL, EN_RISE, VCM, VCM_TOL)
+    expected = {"ramp": (None, 0.0), "enable": (0.0, None)}[dead]
+    assert result == expected
+
+
+def test_start_up_instants_out_of_order_or_nan_raise():
+    vcm = output_cm(START_T, 0.3e-6, 0.3e-6)
+    idd = supply(START_T)
+    with pytest.raises(MeasureError, match="in order"):
+        startup_cm(START_T, vcm, idd, IDD_FLOOR, EN_FALL, RAMP_END, EN_RISE, VCM, VCM_TOL)
+    with pytest.raises(MeasureError, match="in order"):
+        startup_cm(START_T, vcm, idd, IDD_FLOOR, RAMP_END, EN_FALL, START_END + 1e-6,
+                   VCM, VCM_TOL)
+    vcm[START_T.size // 2] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        startup_cm(START_T, vcm, idd, IDD_FLOOR, RAMP_END, EN_FALL, EN_RISE, VCM, VCM_TOL)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0], ids=["overshoot", "dip"])
+def test_largest_excursion_after_enable(sign):
+    vcm = VCM - sign * (output_cm(START_T, 0.3e-6, 0.3e-6, dip=0.45) - VCM)
+    # a larger excursion before EN rises must not count
+    vcm[(START_T > RAMP_END) & (START_T < RAMP_END + 0.1e-6)] = VCM - sign * 0.65
+    excursion, extreme = largest_excursion(START_T, vcm, VCM, EN_RISE)
+    assert excursion == pytest.approx(0.45, abs=1e-3)
+    assert extreme == pytest.approx(VCM + sign * 0.45, abs=1e-3)
+    with pytest.raises(MeasureError, match="outside"):
+        largest_excursion(START_T, vcm, VCM, START_END + 1e-6)

@@ -7,7 +7,7 @@ import pytest
 from scipy.optimize import brentq
 
 from conftest import run_ngspice
-from tiameas.loop import gain_margin, middlebrook, phase_margin, ti_from, tv_from
+from tiameas.loop import gain_margin, injected_loop, middlebrook, phase_margin, ti_from, tv_from
 from tiameas.spice import MeasureError, read_wrdata
 
 
@@ -343,3 +343,49 @@ def test_gain_margin_without_a_phase_crossing_raises():
         gain_margin(freq, T)
     with pytest.raises(MeasureError):
         gain_margin(freq, np.full(freq.size, np.nan + 0j))
+
+
+# ---------------------------------------------------------------------------
+# Injection files of a loop bench
+# ---------------------------------------------------------------------------
+
+def write_pair(path, freq, first, second, names):
+    """wrdata layout of two complex vectors over frequency."""
+    header = " ".join(["frequency", names[0], names[0], names[1], names[1]])
+    rows = [f" {f:.12e} {a.real:.12e} {a.imag:.12e} {b.real:.12e} {b.imag:.12e}"
+            for f, a, b in zip(freq, first, second)]
+    path.write_text(header + "\n" + "\n".join(rows) + "\n")
+
+
+def injection_files(folder, T, freq, mode="c"):
+    # a split with Tv = Ti = T' solves (T'^2 - 1)/(2T' + 2) = (T' - 1)/2 = T
+    split = 2 * T + 1
+    vb = np.ones(freq.size, dtype=complex)
+    write_pair(folder / f"loop_{mode}v.dat", freq, -split * vb, vb, ("va", "vb"))
+    write_pair(folder / f"loop_{mode}i.dat", freq, -split * vb, vb, ("ia", "ib"))
+
+
+def test_injected_loop_reads_both_runs_back(case_dir):
+    freq = np.logspace(4, 9, 101)
+    T = three_pole(freq, 300.0, 1e5, 3e8)
+    injection_files(case_dir, T, freq)
+    read_freq, read_T = injected_loop(case_dir, "c")
+    np.testing.assert_allclose(read_freq, freq, rtol=1e-11)
+    np.testing.assert_allclose(read_T, T, rtol=1e-9)
+
+
+def test_injected_loop_missing_or_garbled_raises(case_dir):
+    freq = np.logspace(4, 9, 101)
+    with pytest.raises(MeasureError, match="cannot read"):
+        injected_loop(case_dir, "c")
+    injection_files(case_dir, three_pole(freq, 300.0, 1e5, 3e8), freq)
+    text = (case_dir / "loop_ci.dat").read_text().splitlines()
+    text[7] = text[7].replace("e", "x", 1)
+    (case_dir / "loop_ci.dat").write_text("\n".join(text) + "\n")
+    with pytest.raises(MeasureError, match="non-numeric"):
+        injected_loop(case_dir, "c")
+    injection_files(case_dir, three_pole(freq, 300.0, 1e5, 3e8), freq)
+    injection_files(case_dir, three_pole(freq[:-1], 300.0, 1e5, 3e8), freq[:-1], mode="x")
+    (case_dir / "loop_xv.dat").rename(case_dir / "loop_cv.dat")
+    with pytest.raises(MeasureError, match="differ in frequency"):
+        injected_loop(case_dir, "c")

@@ -7,7 +7,7 @@ import math
 import numpy as np
 
 from tiameas import checks
-from tiameas.settle import settle_time
+from tiameas.settle import NotSettled, settle_time
 from tiameas.spectrum import coherent
 from tiameas.spice import MeasureError
 
@@ -92,3 +92,46 @@ def floored_settle(t, v, windows, share, floor):
         settled = settle_time(t[window], v[window], final, share * final, start)
         worst = max(worst, settled)
     return worst
+
+
+def startup_cm(t, vcm, idd, floor, ramp_end, en_fall, en_rise, target, tol):
+    """Common-mode settling of a start-up record, in s, counted while the
+    supply current is at or above floor.
+
+    The record ramps the supply with EN high up to ramp_end, takes EN low
+    at en_fall and high again at en_rise. Settling is timed from the end
+    of the ramp (and must be reached before EN falls) and from EN rising
+    (to the end of the record). Returns (from_ramp, from_enable), each
+    None when that phase never settles.
+    """
+    t = checks.scale(t, "t")
+    vcm = checks.trace(vcm, t.size, "vcm")
+    idd = checks.trace(idd, t.size, "idd")
+    if not t[0] <= ramp_end < en_fall < en_rise < t[-1]:
+        raise MeasureError(
+            f"start-up instants {ramp_end:g}, {en_fall:g}, {en_rise:g} s "
+            f"do not lie in order inside the record")
+    alive = idd >= floor
+    results = []
+    for start, stop in ((ramp_end, en_fall), (en_rise, t[-1])):
+        window = (t >= start) & (t <= stop)
+        if np.count_nonzero(window) < 2:
+            raise MeasureError(f"window {start:g} to {stop:g} s holds under 2 samples")
+        try:
+            results.append(settle_time(t[window], vcm[window], target, tol, start,
+                                       ok=alive[window]))
+        except NotSettled:
+            results.append(None)
+    return tuple(results)
+
+
+def largest_excursion(t, v, target, start):
+    """Largest |v - target| from start to the end of the record, and the
+    value of v there."""
+    t = checks.scale(t, "t")
+    v = checks.trace(v, t.size, "v")
+    if not t[0] <= start < t[-1]:
+        raise MeasureError(f"start {start:g} s outside the record")
+    later = v[t >= start]
+    k = int(np.argmax(np.abs(later - target)))
+    return float(abs(later[k] - target)), float(later[k])

@@ -2,10 +2,12 @@
 # loop.py    Middlebrook loop gain and phase margin
 # ---------------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy as np
 
 from tiameas import checks
-from tiameas.spice import MeasureError
+from tiameas.spice import MeasureError, read_wrdata
 
 
 # ---------------------------------------------------------------------------
@@ -56,6 +58,19 @@ def middlebrook(tv, ti):
     if np.any(denominator == 0):
         raise MeasureError("middlebrook: Tv + Ti + 2 is zero")
     return (tv * ti - 1) / denominator
+
+
+def injected_loop(folder, mode):
+    """Frequency and loop gain from the two injection runs of one mode,
+    written as loop_{mode}v.dat (va, vb) and loop_{mode}i.dat (ia, ib)."""
+    volts = read_wrdata(Path(folder) / f"loop_{mode}v.dat", ["va", "vb"])
+    amps = read_wrdata(Path(folder) / f"loop_{mode}i.dat", ["ia", "ib"])
+    freq = volts["frequency"]
+    if freq.shape != amps["frequency"].shape or not np.allclose(
+            freq, amps["frequency"], rtol=1e-9):
+        raise MeasureError(f"loop_{mode}: the two injections differ in frequency")
+    return freq, middlebrook(tv_from(volts["va"], volts["vb"]),
+                             ti_from(amps["ia"], amps["ib"]))
 
 
 # ---------------------------------------------------------------------------
