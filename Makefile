@@ -9,8 +9,10 @@ RANGE   ?= L
 
 BENCHES_L := small_l loop_l noise_l hd3_l startup_l
 BENCHES_H := small_h loop_h noise_h startup_h
-BENCHES   := $(BENCHES_L) $(BENCHES_H) function
-CORNERS   := tt ss_cold ff_hot
+BENCHES   := $(BENCHES_L) $(BENCHES_H) function offset_l
+CORNERS   := tt ss_cold ss_hot ff_hot ff_cold
+# supply ends of the range that no locked corner holds
+CROSSINGS := ss_hot:1.9 ss_cold:1.9 ff_hot:1.7 ff_cold:1.7
 
 ifeq ($(RANGE),L)
 TYP_BENCHES := $(BENCHES_L)
@@ -22,7 +24,7 @@ endif
 
 DEPS_STAMP := build/deps.stamp
 
-.PHONY: all deps typ corners mc test signoff record layout post model datasheet clean
+.PHONY: all deps typ corners crossings mc test signoff record layout post model datasheet clean
 
 all: typ
 
@@ -53,6 +55,14 @@ corners: deps
 	  done; \
 	done
 
+# one run folder a crossing, recorded with the whole run by make record
+crossings: deps
+	@set -e; for crossing in $(CROSSINGS); do \
+	  corner=$${crossing%%:*}; vdd=$${crossing##*:}; \
+	  $(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $$corner --at vdd=$$vdd \
+	    --out build/crossings/$$corner-$$vdd; \
+	done
+
 mc: deps
 	$(SIGNOFF) sim $(CONFIG) offset_l --corner tt
 
@@ -71,9 +81,11 @@ test: deps
 signoff: deps
 	$(SIGNOFF) run $(CONFIG)
 
+# crossings are read from their last make crossings
 record: deps
 	$(SIGNOFF) run $(CONFIG)
-	$(PYTHON) tools/record_results.py build/signoff/tia/spec/values.csv doc/results.rst
+	$(PYTHON) tools/record_results.py doc/results.rst build/signoff/tia/spec/values.csv \
+	  --crossings $(foreach crossing,$(CROSSINGS),build/crossings/$(subst :,-,$(crossing))/spec/values.csv)
 
 # ---------------------------------------------------------------------------
 # Parts not built yet
