@@ -36,6 +36,15 @@ let vsd_tail_cmfb = v(vdd) - v(xdut.xcore.xcmfb.tail)
 let vout_cm = (v(outp) + v(outn)) / 2
 print idd_ma cmc_ua vsd_tail1 vsd_tail_cmfb vout_cm
 
+* gmf1 stage: drain-source voltage against saturation voltage
+let vds_gmf1_mirror = @m.xdut.xcore.xota.xmfa.msky130_fd_pr__nfet_01v8_lvt[vds]
+let vdsat_gmf1_mirror = @m.xdut.xcore.xota.xmfa.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let vsd_gmf1_pair = @m.xdut.xcore.xota.xf1a.msky130_fd_pr__pfet_01v8_lvt[vds]
+let vsdsat_gmf1_pair = @m.xdut.xcore.xota.xf1a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let vsd_gmf1_tail = @m.xdut.xcore.xota.xtailf.msky130_fd_pr__pfet_01v8[vds]
+let vsdsat_gmf1_tail = @m.xdut.xcore.xota.xtailf.msky130_fd_pr__pfet_01v8[vdsat]
+print vds_gmf1_mirror vdsat_gmf1_mirror vsd_gmf1_pair vsdsat_gmf1_pair vsd_gmf1_tail vsdsat_gmf1_tail
+
 ac dec 40 1k 200Meg
 let zt = v(outp) - v(outn)
 wrdata small.dat zt
