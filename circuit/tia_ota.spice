@@ -45,9 +45,11 @@ xrc1a sc1a VSS VSS sky130_fd_pr__res_high_po w=1.41 l=5.9 $ scaled 16/14 from th
 xrc1b sc1b VSS VSS sky130_fd_pr__res_high_po w=1.41 l=5.9
 
 * ---------------------------------------------------------------------------
-* Stage 2: LVT NMOS pair, diode and cross-coupled PMOS loads
+* Stage 2: source-coupled LVT NMOS pair, diode and cross-coupled PMOS loads
 * ---------------------------------------------------------------------------
 
+* The shared tail fixes the stage-2 common-mode current, and each half acts
+* as a common-source stage for the differential signal. gmf works the same way.
 xin2a x2a x1a tail2 VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ wide for tail2 VDS at ss_cold, short for speed
 xin2b x2b x1b tail2 VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
@@ -75,7 +77,7 @@ xmfa  x2a fa  VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=4  l=0.3 nf=2 ad=0.58 as=0
 xmfb  x2b fb  VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=4  l=0.3 nf=2 ad=0.58 as=0.58 pd=4.6  ps=4.6
 
 * ---------------------------------------------------------------------------
-* Stage 3: PMOS common source and feedforward gmf pair
+* Stage 3: PMOS common source and source-coupled gmf pair
 * ---------------------------------------------------------------------------
 
 xout3a OUTN x2a VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=0.3 nf=44 ad=12.8 as=12.8 pd=101 ps=101 $ 44 units, 400 uA

@@ -37,10 +37,13 @@ schematic in the whole run ``signoff run signoff/tia.toml`` recorded in
    * - R2
      - high
      - Stage-1 loads of 1 um length give noise_l near 11 pA/rtHz.
-     - Stage 1 at 300 uA, LVT input pair of 400/0.5, loads of 272/4 and
-       204/4 with source degeneration.
-     - Rows noise_l and noise_h at every corner (worst 3.07 and 5.05 pA/rtHz
-       at ff_hot). The noise benches print their six largest contributors.
+     - Stage 1 at 480 uA, LVT input pair of 640/0.7 (448 um2), loads of
+       80/0.7 and 70/0.7 behind source degeneration. The loads are smaller
+       than the 400 um2 of the plan because their gate capacitance set the
+       split pole (``doc/failure-bandwidth-ss-hot.rst``). Their flicker noise
+       is about 17% of noise_h at ff_hot.
+     - Rows noise_l and noise_h at every corner. The noise benches print
+       their six largest contributors.
    * - R3
      - high
      - A bias that never starts passes every start-up row, because a dead
@@ -69,8 +72,12 @@ schematic in the whole run ``signoff run signoff/tia.toml`` recorded in
      - The Miller capacitors close a common-mode loop through stage 1 with no
        sign flip. It can regenerate when the path through stage 2 and the
        output PMOS is stronger than that through gmf.
-     - No gmf1 pair. The common-mode kick in the loop benches judges the
-       inner loops.
+     - The gmf1 pair of the SMFFC reaches the stage-2 outputs through NMOS
+       mirrors with 20 uA a side. The ratio of the common-mode gain through
+       stage 2 and the output PMOS to that through gmf stays between 0.41 and
+       0.69 below 1 GHz at the five corners, from a one-off ac run of the OTA
+       that is not a project bench. The common-mode kick in the loop benches
+       judges the inner loops.
      - Rows kick_vcm_l, kick_vcm_h, kick_idd_l and kick_idd_h, and the pm_cm
        rows, at every corner.
    * - R7
@@ -83,8 +90,11 @@ schematic in the whole run ``signoff run signoff/tia.toml`` recorded in
    * - R8
      - medium
      - A gmf1 PMOS pair into the stage-2 outputs leaves triode at ff_hot.
-     - SMC only, so there is no gmf1 pair.
-     - None needed while gmf1 is absent.
+     - The gmf1 LVT PMOS pair drains into NMOS diodes whose 1:1 mirrors feed
+       the stage-2 outputs, so no PMOS sits between them and VDD.
+     - small_l prints the drain-source and saturation voltages of the gmf1
+       pair, tail and mirror. At ff_hot on the schematic they are 0.59 and
+       0.18 V, 0.70 and 0.15 V, 0.89 and 0.13 V.
    * - R9
      - medium
      - A CMFB that can only sink misses 20 mV when the output mirrors drift
@@ -109,8 +119,8 @@ schematic in the whole run ``signoff run signoff/tia.toml`` recorded in
 2. Cases of the second reading
 ------------------------------
 
-A second reading of the plan raised four cases. Each was checked against the
-circuit and the benches as they stand.
+A second reading of the plan raised four cases, numbered S1 to S4 here. Each
+was checked against the circuit and the benches as they stand.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +130,7 @@ circuit and the benches as they stand.
      - Case
      - Resolution
      - Test or run
-   * - C1
+   * - S1
      - On the extracted core the OTA outputs and the CMFB sense resistors meet
        inside the cell, so a probe at the core pins cannot open the CMFB loop.
      - tia_core has its own sense ports SNSP and SNSN, joined to OUTP and OUTN
@@ -128,7 +138,7 @@ circuit and the benches as they stand.
        joint, so both the feedback network and the CMFB are on the far side.
      - loop_l and loop_h (pm_cm rows). The post-layout runs must use the same
        break, which is written into their pending row.
-   * - C2
+   * - S2
      - The common-mode kick had no pass criterion, so a nearly unstable inner
        loop could ring while both ac margins pass.
      - After each edge of the kick, the output common mode and the supply
@@ -136,7 +146,7 @@ circuit and the benches as they stand.
        1 us. When either does not, the loop bench prints pm_cm_deg = 0.
      - Rows kick_vcm_l, kick_vcm_h, kick_idd_l and kick_idd_h, and the pm_cm
        rows.
-   * - C3
+   * - S3
      - A single .noise source between INP and INN gives half the differential
        input and halves the figure.
      - in_pa is the differential output density at 500 kHz over
@@ -145,7 +155,7 @@ circuit and the benches as they stand.
        both sides within 5%, or the bench fails.
      - noise_l and noise_h print rf_noise_pa and rf_expected_pa (1.288 and
        1.292 pA/rtHz in L at tt).
-   * - C4
+   * - S4
      - A core that powers up wrongly with EN high is reset by the EN step
        before it is judged.
      - Before EN falls, the start-up bench requires the output common mode
@@ -153,3 +163,90 @@ circuit and the benches as they stand.
        prints a failing cm_settle_us.
      - startup_l and startup_h print vcm_ramp_v and idd_ramp_ma (0.703 V and
        1.27 mA at tt).
+
+3. Findings on the first circuit
+--------------------------------
+
+The first whole circuit was read as netlists and waveforms and run at two
+corners that the lock did not hold then, ss_hot and ff_cold. The lock now holds
+both. The table gives each finding with the change it led to and the test or
+run that covers it. Figures marked schematic come from ``signoff sim`` runs of
+the named bench on the schematic, and those marked extracted from the whole
+run recorded in ``doc/results.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - C1
+     - high
+     - bw_h was 3.451 MHz at ss_hot against 3.5 MHz, and bw_l 0.7001 MHz. The
+       loop gain at the band edge was about 10, and the constant-gm bias
+       lowers GBW where R and C are high.
+     - Stage 1 at 480 uA with 2.05 pF Miller capacitors, a 220 ohm zero
+       resistor in series with each, lighter stage-1 and stage-2 loads, and
+       the SMFFC input feedforward pair. Power at tt is 2.75 mW. The steps
+       and their failures are in ``doc/failure-bandwidth-ss-hot.rst``.
+     - Rows bw_l and bw_h at ss_hot (BW_SS_HOT). loop_l and loop_h print the
+       loop gain at 0.7 and 3.5 MHz (t700k_db, t3m5_db).
+   * - C2
+     - medium
+     - The differential gain margin was 8.5 to 9.4 dB in H at ff_cold, and
+       no figure watched it.
+     - loop_l and loop_h print gm_diff_db, the worst margin where the phase
+       crosses -180 degrees.
+     - Own rows gain_margin_l and gain_margin_h, at least 10 dB at every
+       corner (GM_WORST). pytest checks the measurement on a known three-pole
+       loop.
+   * - C3
+     - medium
+     - With EN tied high through the supply ramp, the start-up benches only
+       asked for a settled common mode 6 us after the ramp.
+     - Settling is also timed from the end of the ramp, and cm_settle_us is
+       the worse of the two (cm_ramp_us and cm_enable_us are printed).
+     - Rows startup_l and startup_h at every corner. pytest checks a
+       synthetic record that settles 3.4 us after the ramp but 1.5 us after
+       EN rising.
+   * - C4
+     - medium
+     - Mismatch moves the output common mode, and only the differential
+       offset was sampled.
+     - offset_l prints the settled output common mode of each sample, or 0 V
+       for a sample whose supply current is under its floor.
+     - Own row cm_mismatch_l, every one of 30 fixed seeds within 20 mV of
+       0.7 V (CM_MISMATCH).
+   * - C5
+     - medium
+     - The dead-circuit floor was a table keyed by corner inside the
+       measurement package, so a new corner stopped every bench.
+     - The expected supply currents are design data in
+       ``benches/supply.toml``, with every corner of the lock
+       (``doc/failure-supply-floor-corners.rst``).
+     - pytest fails when a corner of ``signoff/tia.limits.toml`` has no value
+       there. Every bench runs at the five corners.
+   * - C6
+     - low
+     - On each enable the output common mode falls towards 0.1 V for about
+       0.5 us before the CMFB catches it.
+     - Not changed. The excursion is stated for the datasheet.
+     - startup_l and startup_h print cm_excursion_mv and cm_extreme_v
+       (EXCURSION).
+   * - C7
+     - low
+     - The OTA's differential DC gain of about 60 dB is low for three stages
+       and costs about 1% of transimpedance.
+     - To be reported in the datasheet with the GBW and the gain margin.
+     - Not covered yet. It needs the open-loop fit of the model, which is
+       not built.
+   * - C8
+     - low
+     - The words called stage 2 a common-source stage, but the netlist has a
+       source-coupled LVT NMOS pair on a shared tail, and so has gmf.
+     - The README and the netlist comments describe stage 2 and gmf as
+       source-coupled pairs whose halves act as common-source stages.
+     - None needed.
