@@ -2,12 +2,13 @@
 # Makefile    benches, corners, mismatch and tests of the TIA
 # ---------------------------------------------------------------------------
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-CONFIG  := signoff/tia.toml
-RANGE   ?= L
+PYTHON     ?= python3
+PYTHON_EXE ?= $(PYTHON)
+SIGNOFF    ?= signoff
+CONFIG     := signoff/tia.toml
+RANGE      ?= L
 # -j N for signoff sim, to share the machine
-JOBS    ?=
+JOBS       ?=
 
 BENCHES_L := small_l loop_l noise_l hd3_l startup_l
 BENCHES_H := small_h loop_h noise_h startup_h
@@ -25,6 +26,7 @@ $(error RANGE must be L or H, not $(RANGE))
 endif
 
 DEPS_STAMP := build/deps.stamp
+CORE_GDS   := build/layout/tia_core.gds
 
 .PHONY: all deps typ corners crossings mc test signoff record layout post model datasheet clean
 
@@ -78,7 +80,7 @@ mc: deps
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
-test: deps
+test: deps $(CORE_GDS)
 	$(PYTHON) -m pytest -q tests
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  $(SIGNOFF) run $$config; \
@@ -96,10 +98,20 @@ record: deps
 	  --crossings $(foreach crossing,$(CROSSINGS),build/crossings/$(subst :,-,$(crossing))/spec/values.csv)
 
 # ---------------------------------------------------------------------------
+# Drawn core, with the Python that has the klayout module
+# ---------------------------------------------------------------------------
+
+layout: $(CORE_GDS)
+	$(SIGNOFF) run signoff/tia_core.toml --only drc,lvs
+
+$(CORE_GDS): layout/tia_core.py
+	$(PYTHON_EXE) layout/tia_core.py $@
+
+# ---------------------------------------------------------------------------
 # Parts not built yet
 # ---------------------------------------------------------------------------
 
-layout post model datasheet:
+post model datasheet:
 	@echo "make $@: not built yet, see signoff/pending"
 	@exit 1
 

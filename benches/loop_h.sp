@@ -32,6 +32,13 @@ cw_en  en   0 30f
 cw_vcm vcm  0 20f
 cw_rng rng  0 20f
 
+* Replica of one CMC sink with its gate and drain copied from the core, so
+* the correction current is read without a device probe into the drawn core.
+ecg  cmc_copy 0 xcore.cmc 0 1
+ecd  x2_copy  0 xcore.xota.x2a 0 1
+vrep x2_copy drep 0
+xrep drep cmc_copy 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=24 ps=24
+
 * injection: series voltage from a to b, shunt current into b
 vinjp outp ap dc 0 ac 0
 vinjn outn an dc 0 ac 0
@@ -46,8 +53,16 @@ option numdgt=12
 
 op
 let idd_ma = -i(vsup) * 1e3
-let cmc_ua = @m.xcore.xota.xcm2a.msky130_fd_pr__nfet_01v8[id] * 1e6
-print idd_ma cmc_ua
+let cmc_ua = i(vrep) * 1e6
+let vsd_tail1 = v(vdd) - v(xcore.xota.tail1)
+let vsd_tail_cmfb = v(vdd) - v(xcore.xcmfb.tail)
+print idd_ma cmc_ua vsd_tail1 vsd_tail_cmfb
+
+* gmf1 stage: tail, pair and mirror output
+let vsd_gmf1_tail = v(vdd) - v(xcore.xota.tailf)
+let vsd_gmf1_pair = v(xcore.xota.tailf) - v(xcore.xota.fa)
+let vds_gmf1_mirror = v(xcore.xota.x2a)
+print vsd_gmf1_tail vsd_gmf1_pair vds_gmf1_mirror
 
 * differential, voltage then current
 alter @vinjp[acmag] = 0.5

@@ -34,12 +34,9 @@ option numdgt=12
 
 op
 let idd_ma = -i(vsup) * 1e3
-let cmc_ua = @m.xdut.xcore.xota.xcm2a.msky130_fd_pr__nfet_01v8[id] * 1e6
-let vsd_tail1 = v(vdd) - v(xdut.xcore.xota.tail1)
-let vsd_tail_cmfb = v(vdd) - v(xdut.xcore.xcmfb.tail)
 let vout_cm = (v(outp) + v(outn)) / 2
 let r_branch_ohm = 0.1 / -i(vrref)
-print idd_ma cmc_ua vsd_tail1 vsd_tail_cmfb vout_cm r_branch_ohm
+print idd_ma vout_cm r_branch_ohm
 
 ac dec 40 1k 200Meg
 let zt = v(outp) - v(outn)

@@ -30,20 +30,8 @@ option numdgt=12
 
 op
 let idd_ma = -i(vsup) * 1e3
-let cmc_ua = @m.xdut.xcore.xota.xcm2a.msky130_fd_pr__nfet_01v8[id] * 1e6
-let vsd_tail1 = v(vdd) - v(xdut.xcore.xota.tail1)
-let vsd_tail_cmfb = v(vdd) - v(xdut.xcore.xcmfb.tail)
 let vout_cm = (v(outp) + v(outn)) / 2
-print idd_ma cmc_ua vsd_tail1 vsd_tail_cmfb vout_cm
-
-* gmf1 stage: drain-source voltage against saturation voltage
-let vds_gmf1_mirror = @m.xdut.xcore.xota.xmfa.msky130_fd_pr__nfet_01v8_lvt[vds]
-let vdsat_gmf1_mirror = @m.xdut.xcore.xota.xmfa.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let vsd_gmf1_pair = @m.xdut.xcore.xota.xf1a.msky130_fd_pr__pfet_01v8_lvt[vds]
-let vsdsat_gmf1_pair = @m.xdut.xcore.xota.xf1a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let vsd_gmf1_tail = @m.xdut.xcore.xota.xtailf.msky130_fd_pr__pfet_01v8[vds]
-let vsdsat_gmf1_tail = @m.xdut.xcore.xota.xtailf.msky130_fd_pr__pfet_01v8[vdsat]
-print vds_gmf1_mirror vdsat_gmf1_mirror vsd_gmf1_pair vsdsat_gmf1_pair vsd_gmf1_tail vsdsat_gmf1_tail
+print idd_ma vout_cm
 
 ac dec 40 1k 200Meg
 let zt = v(outp) - v(outn)

@@ -8,7 +8,4 @@ xota  VDD VSS INP INN OUTP OUTN cmc IB_OTA EN tia_ota
 * the CMFB senses through its own pins, so a bench can open its loop
 xcmfb VDD VSS SNSP SNSN VCM cmc IB_CMFB EN tia_cmfb
 
-* estimated wire loads
-cw_cmc cmc VSS 20f
-
 .ends tia_core

@@ -1,0 +1,815 @@
+# ---------------------------------------------------------------------------
+# tia_core.py    drawn OTA core with its CMFB, klayout.db
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+# ---------------------------------------------------------------------------
+# Device sizes (um): finger width, length and fingers
+# ---------------------------------------------------------------------------
+
+FET = {
+    # name       model             wf     l      nf
+    "invp":    ("pfet_01v8",       1.0,  0.15,   1),
+    "invn":    ("nfet_01v8",       0.5,  0.15,   1),
+    "clpp":    ("pfet_01v8",       1.0,  0.15,   1),
+    "clpn":    ("nfet_01v8",       1.0,  0.15,   1),
+    "bp":      ("pfet_01v8",       5.0,  0.5,    4),
+    "bpn":     ("pfet_01v8",       5.0,  0.5,    4),
+    "bn":      ("nfet_01v8",       5.0,  0.5,    2),
+    "tail1":   ("pfet_01v8",       5.0,  0.5,   96),
+    "tail2":   ("nfet_01v8",       5.0,  0.5,   12),
+    "tail3":   ("nfet_01v8",       5.0,  0.5,   90),
+    "tailf":   ("pfet_01v8",       5.0,  0.5,    8),
+    "in1":     ("pfet_01v8_lvt",  20.0,  0.7,   32),
+    "ld1":     ("nfet_01v8",       5.0,  0.7,   16),
+    "lc1":     ("nfet_01v8",       5.0,  0.7,   14),
+    "in2":     ("nfet_01v8_lvt",   6.0,  0.15,   2),
+    "ld2":     ("pfet_01v8",       2.0,  0.3,    8),
+    "lc2":     ("pfet_01v8",       2.0,  0.3,    2),
+    "cm2":     ("nfet_01v8",       5.0,  1.0,    2),
+    "f1":      ("pfet_01v8_lvt",  10.0,  0.5,    2),
+    "mfd":     ("nfet_01v8_lvt",   2.0,  0.3,    2),
+    "mf":      ("nfet_01v8_lvt",   2.0,  0.3,    2),
+    "out3":    ("pfet_01v8",       2.0,  0.3,   44),
+    "gmf":     ("nfet_01v8_lvt",  10.0,  0.3,    6),
+    "c_invp":  ("pfet_01v8",       1.0,  0.15,   1),
+    "c_invn":  ("nfet_01v8",       0.5,  0.15,   1),
+    "c_clpp":  ("pfet_01v8",       1.0,  0.15,   1),
+    "c_clpn":  ("nfet_01v8",       1.0,  0.15,   1),
+    "c_bp":    ("pfet_01v8",       5.0,  0.5,    2),
+    "c_tail":  ("pfet_01v8",       5.0,  0.5,    4),
+    "c_in":    ("pfet_01v8_lvt",  10.0,  0.5,    2),
+    "c_ld":    ("nfet_01v8",       4.0,  2.0,    1),
+    "c_cc":    ("pfet_01v8",       5.0,  8.0,   40),
+}
+
+RES = {
+    # name       w      l
+    "rd1":     (1.41,   5.0),
+    "rc1":     (1.41,   5.9),
+    "rz1":     (5.73,   2.6),
+    "rs":      (0.69, 210.0),
+    "rz":      (1.41,  20.0),
+}
+
+MIM = {
+    # name       w      l
+    "cm":      (32.0,  32.0),
+    "cs":      (10.0,  10.0),
+}
+
+SENSE_SEGMENTS = 10     # straight pieces of each sense resistor
+CAP_ROWS       = 4      # finger rows of the CMFB MOS capacitor
+
+# ---------------------------------------------------------------------------
+# Placement (um): met3 riser columns, off the pair's axis
+# ---------------------------------------------------------------------------
+
+RISER = {
+    "x2":     9.0,      # x2a and x2b, P3 to N2
+    "x1":    13.0,      # x1a and x1b, P2 through N1 to N2
+    "vss":   20.0,      # R tap to N2
+    "zero":  22.0,      # Miller zero resistors
+    "vdd":   24.5,      # P1 to P3
+    "tap":   30.0,      # N1 tap to R tap
+}
+CMFB_LEFT = -46.0       # left edge of the error amplifier column
+
+# ---------------------------------------------------------------------------
+# Layers and rules
+# ---------------------------------------------------------------------------
+
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "polyres": (66, 13), "licon": (66, 44), "npc": (95, 20), "li": (67, 20),
+    "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "rpm": (86, 20),
+}
+TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+PIN = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+
+# cut, size, space, enclosure across a narrow wire, enclosure otherwise
+VIA = {
+    ("li", "met1"):   ("mcon", 0.17, 0.19, 0.03, 0.06),
+    ("met1", "met2"): ("via1", 0.15, 0.17, 0.055, 0.085),
+    ("met2", "met3"): ("via2", 0.20, 0.20, 0.065, 0.085),
+    ("met3", "met4"): ("via3", 0.20, 0.20, 0.065, 0.09),
+}
+METALS = ["li", "met1", "met2", "met3", "met4"]
+
+GRID        = 0.005
+SD          = 0.29      # contacted source or drain strip
+ENDCAP      = 0.13
+BAR_GAP     = 0.34      # diffusion to gate bar, clear of other fingers' end caps
+BAR         = 0.33
+TRACK       = 0.40
+TRACK_PITCH = 0.70
+TRACK_START = BAR_GAP + BAR + 0.20
+TAP_ZONE    = 1.30
+BAND_GAP    = 0.80
+GAP         = 1.00      # between rows in a band
+MIM_SPACE   = 2.00      # capm to the outer riser, above the 1.34 um rule for other met3
+
+SWAP = {"x1a": "x1b", "x2a": "x2b", "OUTN": "OUTP", "sd1a": "sd1b", "sc1a": "sc1b", "fa": "fb"}
+SWAP.update({b: a for a, b in list(SWAP.items())})
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def width(name, nf=None):
+    _, _, l, count = FET[name]
+    return (nf or count) * (l + SD) + SD
+
+
+def span(*xs):
+    """Rail ends over a set of columns."""
+    return min(xs) - 0.5, max(xs) + 0.5
+
+
+def alternate(nf, source, drain):
+    return [source if i % 2 == 0 else drain for i in range(nf + 1)]
+
+
+# ---------------------------------------------------------------------------
+# Drawing primitives
+# ---------------------------------------------------------------------------
+
+class Canvas:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+
+    def shapes(self, spec):
+        return self.cell.shapes(self.layout.layer(*spec))
+
+    def box(self, name, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        self.shapes(LAYER[name]).insert(db.DBox(x1, y1, x2, y2))
+
+    def cuts(self, name, x1, y1, x2, y2, size, space):
+        if x2 - x1 < size - 1e-6 or y2 - y1 < size - 1e-6:
+            return 0
+        pitch = size + space
+        nx = int(math.floor((x2 - x1 - size) / pitch + 1e-6)) + 1
+        ny = int(math.floor((y2 - y1 - size) / pitch + 1e-6)) + 1
+        sx = snap((x1 + x2 - (nx - 1) * pitch - size) / 2)
+        sy = snap((y1 + y2 - (ny - 1) * pitch - size) / 2)
+        for i in range(nx):
+            for j in range(ny):
+                self.box(name, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
+        return nx * ny
+
+    def label(self, metal, text, x, y, size=0.3):
+        box = db.DBox(snap(x - size / 2), snap(y - size / 2), snap(x + size / 2), snap(y + size / 2))
+        self.shapes(PIN[metal]).insert(box)
+        self.shapes(TEXT[metal]).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+
+def stack(c, low, high, x1, y1, x2, y2):
+    """Metal on every layer from low to high over the box, joined by cuts."""
+    x1, x2 = sorted((x1, x2))
+    y1, y2 = sorted((y1, y2))
+    i, j = METALS.index(low), METALS.index(high)
+    for k in range(i, j + 1):
+        c.box(METALS[k], x1, y1, x2, y2)
+    for k in range(i, j):
+        cut, size, space, narrow, wide = VIA[(METALS[k], METALS[k + 1])]
+        ex = narrow if x2 - x1 < size + 2 * wide else wide
+        ey = wide if ex == narrow else (narrow if y2 - y1 < size + 2 * wide else wide)
+        assert c.cuts(cut, x1 + ex, y1 + ey, x2 - ex, y2 - ey, size, space), (low, high, x1, y1)
+
+
+def via2(c, x, y):
+    c.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+
+def riser(c, x, ys):
+    """met3 at x through the met2 rails at ys, with a via2 on each."""
+    c.box("met3", x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
+    for y in ys:
+        via2(c, x, y)
+
+
+def fet(c, x0, y0, model, wf, l, strips, gates, rail, sides=None, end=1):
+    """Finger row with shared diffusion. strips and gates name each net, rail(net)
+    is the centre of the net's met2 rail, sides puts a gate net's bar below (-1),
+    and end picks the row end for a bar that finds no free strip."""
+    nf = len(gates)
+    assert len(strips) == nf + 1
+    sides = sides or {}
+    pitch = l + SD
+    x1 = x0 + nf * pitch + SD
+    y1 = y0 + wf
+    c.box("diff", x0, y0, x1, y1)
+    c.box("psdm" if model.startswith("p") else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    if model.endswith("lvt"):
+        c.box("lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+
+    def side_of(net):
+        return 1 if rail(net) > y1 else -1
+
+    # strips and their straps to the rails
+    xs = [x0 + SD / 2 + i * pitch for i in range(nf + 1)]
+    strap = {}
+    for i, net in enumerate(strips):
+        x, mid, side = xs[i], rail(net), side_of(net)
+        c.box("li", x - 0.085, y0, x + 0.085, y1)
+        c.cuts("licon", x - 0.085, y0 + 0.08, x + 0.085, y1 - 0.08, 0.17, 0.17)
+        c.cuts("mcon", x - 0.085, y0 + 0.06, x + 0.085, y1 - 0.06, 0.17, 0.19)
+        strap[i] = [y0, mid + 0.16, side] if side > 0 else [mid - 0.16, y1, side]
+        c.box("via1", x - 0.075, mid - 0.075, x + 0.075, mid + 0.075)
+
+    # gate bars, one for each run of fingers of one net on one side
+    runs, open_run = [], {}
+    for j, net in enumerate(gates):
+        side = sides.get(net, 1)
+        run = open_run.get(side)
+        if run and run[1] == net:
+            run[2].append(j)
+        else:
+            open_run[side] = (side, net, [j])
+            runs.append(open_run[side])
+    reach = {j: [y0 - ENDCAP, y1 + ENDCAP] for j in range(nf)}
+    npc = {}
+    for side, net, fingers in runs:
+        first, last = fingers[0], fingers[-1]
+
+        def usable(i):
+            if strips[i] == net:
+                return "strap"
+            if strap[i][2] != side and side_of(net) == side:
+                return "riser"
+            return None
+
+        # contact on the gate's own strips, else rise over strips whose straps leave the other way
+        inner = range(first + 1, last + 1)
+        cols = [i for i in inner if usable(i) == "strap"] or [i for i in inner if usable(i) == "riser"]
+        if not cols:
+            edge = [i for i in (first, last + 1) if i in (0, nf) and usable(i)]
+            cols = (edge or [i for i in (first, last + 1) if usable(i)])[:1]
+        xcols = [xs[i] for i in cols]
+        if not cols:
+            # every strap leaves on the bar's side, so the bar reaches past the row end
+            assert side_of(net) == side, net
+            xcols = [x1 + 0.4] if end > 0 else [x0 - 0.4]
+        bx0 = min(x0 + SD + first * pitch, min(xcols) - 0.135)
+        bx1 = max(x0 + SD + last * pitch + l, max(xcols) + 0.135)
+        by0 = y1 + BAR_GAP if side > 0 else y0 - BAR_GAP - BAR
+        by1 = by0 + BAR
+        ym = (by0 + by1) / 2
+        c.box("poly", bx0, by0, bx1, by1)
+        c.box("li", bx0, by0, bx1, by1)
+        c.cuts("licon", bx0 + 0.05, by0 + 0.08, bx1 - 0.05, by1 - 0.08, 0.17, 0.17)
+        n0, n1, _ = npc.get(side, (bx0, bx1, by0))
+        npc[side] = (min(n0, bx0), max(n1, bx1), by0)
+        for j in fingers:
+            reach[j][0 if side < 0 else 1] = by1 if side > 0 else by0
+        for i, x in zip(cols or [None], xcols):
+            c.box("mcon", x - 0.085, ym - 0.085, x + 0.085, ym + 0.085)
+            if i is not None and usable(i) == "strap":
+                s = strap[i]
+                s[0], s[1] = min(s[0], ym - 0.145), max(s[1], ym + 0.145)
+            else:
+                mid = rail(net)
+                c.box("met1", x - 0.13, ym - 0.145 * side, x + 0.13, mid + 0.16 * side)
+                c.box("via1", x - 0.075, mid - 0.075, x + 0.075, mid + 0.075)
+    for n0, n1, by0 in npc.values():
+        c.box("npc", n0 - 0.05, by0 - 0.02, n1 + 0.05, by0 + BAR + 0.02)
+    for j in range(nf):
+        gx = x0 + SD + j * pitch
+        c.box("poly", gx, reach[j][0], gx + l, reach[j][1])
+    for i, (s0, s1, _) in strap.items():
+        c.box("met1", xs[i] - 0.13, s0, xs[i] + 0.13, s1)
+    return x1
+
+
+def tap(c, x0, y0, x1, nwell=False):
+    """Tap strip 0.41 um high with metal up to met2."""
+    y1 = y0 + 0.41
+    c.box("tap", x0, y0, x1, y1)
+    c.box("nsdm" if nwell else "psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    c.cuts("licon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.17)
+    ym = (y0 + y1) / 2
+    stack(c, "li", "met2", x0, ym - 0.165, x1, ym + 0.165)
+
+
+class Band:
+    """Finger rows top-aligned between their met2 rail tracks, listed outwards.
+    A track holds one net, or a tuple of nets whose rails do not overlap."""
+
+    def __init__(self, c, ytop, names, top, bottom, taps=(), nwell=False):
+        self.c, self.tap_sides, self.nwell = c, taps, nwell
+        self.outer = {"top": top[-1], "bottom": bottom[-1]}
+        wf = max(FET[name][1] for name in names)
+        self.ytop = ytop
+        self.y1 = ytop - (TAP_ZONE if "top" in taps else 0) \
+            - (TRACK_START + (len(top) - 1) * TRACK_PITCH + TRACK)
+        self.y0 = self.y1 - wf
+        self.ybottom = self.y0 - (TRACK_START + (len(bottom) - 1) * TRACK_PITCH + TRACK) \
+            - (TAP_ZONE if "bottom" in taps else 0)
+        self.next = self.ybottom - BAND_GAP
+        self.track = {}
+        for side, entries in ((1, top), (-1, bottom)):
+            for k, entry in enumerate(entries):
+                edge = self.y1 + TRACK_START + k * TRACK_PITCH if side > 0 \
+                    else self.y0 - TRACK_START - k * TRACK_PITCH - TRACK
+                for net in (entry if isinstance(entry, tuple) else (entry,)):
+                    self.track[net] = edge + TRACK / 2
+
+    def y(self, net):
+        return self.track[net]
+
+    def rail(self, net, x1, x2):
+        y = self.track[net]
+        self.c.box("met2", x1, y - TRACK / 2, x2, y + TRACK / 2)
+
+    def row(self, x0, name, strips, gates, sides=None, end=1):
+        model, wf, l, _ = FET[name]
+        return fet(self.c, x0, self.y1 - wf, model, wf, l, strips, gates, self.y, sides, end)
+
+    def twin(self, x0, name, strips, gates, sides=None, end=1):
+        """The a row at x0 and its b twin mirrored about x = 0."""
+        self.row(x0, name, strips, gates, sides, end)
+        flip = lambda nets: [SWAP.get(n, n) for n in reversed(nets)]
+        self.row(-x0 - width(name, len(gates)), name, flip(strips), flip(gates),
+                 {SWAP.get(k, k): v for k, v in (sides or {}).items()}, -end)
+        return x0 + width(name, len(gates))
+
+    def taps(self, side, x1, x2):
+        """Tap strip beyond the outermost track; joined to that track's rail when it
+        carries the supply. Returns the centre of the strip's met2."""
+        outer = self.outer[side]
+        y = self.track[outer if isinstance(outer, str) else outer[0]]
+        t0 = y + TRACK / 2 + 0.4 if side == "top" else y - TRACK / 2 - 0.81
+        tap(self.c, x1, t0, x2, self.nwell)
+        if outer in ("VDD", "VSS"):
+            self.c.box("met2", x1, y, x2, t0 + 0.205)
+            self.rail(outer, x1, x2)
+        return t0 + 0.205
+
+
+def res(c, xc, y0, w, l):
+    """Vertical res_high_po from y0 to y0 + l; returns the bottom and top head met1."""
+    x0, x1 = xc - w / 2, xc + w / 2
+    c.box("poly", x0, y0 - 2.08, x1, y0 + l + 2.08)
+    c.box("polyres", x0, y0, x1, y0 + l)
+    count = int((w - 0.69 + 1e-6) // 0.52) + 1
+    heads = []
+    for ya, yb in ((y0 - 2.0, y0), (y0 + l, y0 + l + 2.0)):
+        for k in range(count):
+            xk = xc + (k - (count - 1) / 2) * 0.52
+            c.box("licon", xk - 0.095, ya, xk + 0.095, yb)
+        c.box("li", x0, ya - 0.08, x1, yb + 0.08)
+        c.cuts("mcon", x0 + 0.08, ya + 0.015, x1 - 0.08, yb - 0.015, 0.17, 0.19)
+        head = (x0 + 0.05, ya - 0.055, x1 - 0.05, yb + 0.05)
+        c.box("met1", *head)
+        heads.append(head)
+    return heads
+
+
+def res_implants(c, x0, y0, x1, y1):
+    """psdm, npc and rpm around the poly of a resistor group."""
+    c.box("psdm", x0 - 0.11, y0 - 0.11, x1 + 0.11, y1 + 0.11)
+    c.box("npc", x0 - 0.095, y0 - 0.095, x1 + 0.095, y1 + 0.095)
+    grow = max(0.2, (1.27 - (x1 - x0)) / 2)
+    c.box("rpm", x0 - grow, y0 - 0.2, x1 + grow, y1 + 0.2)
+
+
+def mim(c, x0, y0, w, l):
+    """cap_mim_m3_1, top plate on met4; returns the bottom (met3) and top (met4) boxes."""
+    c.box("capm", x0, y0, x0 + w, y0 + l)
+    bottom = (x0 - 0.2, y0 - 0.2, x0 + w + 0.2, y0 + l + 0.2)
+    top = (x0 + 0.2, y0 + 0.2, x0 + w - 0.2, y0 + l - 0.2)
+    c.box("met3", *bottom)
+    c.cuts("via3", x0 + 0.3, y0 + 0.3, x0 + w - 0.3, y0 + l - 0.3, 0.2, 0.2)
+    c.box("met4", *top)
+    return bottom, top
+
+
+def stub(c, x, head, y, top=True):
+    """met3 from the top or bottom part of a resistor head to the met2 rail at y."""
+    y0, y1 = (head[3] - 0.65, head[3] - 0.05) if top else (head[1] + 0.05, head[1] + 0.65)
+    stack(c, "met1", "met3", x - 0.3, y0, x + 0.3, y1)
+    c.box("met3", x - 0.2, (y0 + y1) / 2, x + 0.2, y + 0.2 if y > y1 else y - 0.2)
+    via2(c, x, y)
+
+
+def via_pad(c, x, y, low="met2", high="met4", size=0.8):
+    stack(c, low, high, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+# ---------------------------------------------------------------------------
+# OTA
+# ---------------------------------------------------------------------------
+
+def ota(c, ytop):
+    """Draws the OTA below ytop, centred on x = 0. Returns its port anchors
+    and the rails that the CMFB joins."""
+    ports = {}
+
+    # P1: tails of the input pairs, bias mirror and enable clamp
+    p1 = Band(c, ytop, ["tail1", "tailf", "bp", "bpn", "clpp", "invp"], ["IB", "VDD"],
+              ["tail1", "tailf", "nbias", "enb", "EN"], taps=("top",), nwell=True)
+    nf = FET["tail1"][3]
+    xt = -width("tail1") / 2
+    p1.row(xt, "tail1", alternate(nf, "VDD", "tail1"), ["IB"] * nf)
+    nf = FET["tailf"][3]
+    p1.row(-xt + GAP, "tailf", alternate(nf, "VDD", "tailf"), ["IB"] * nf)
+    xtf = -xt + GAP + width("tailf")
+    x = xt - GAP - width("bpn")
+    p1.row(x, "bpn", alternate(FET["bpn"][3], "VDD", "nbias"), ["IB"] * FET["bpn"][3])
+    xbpn = x
+    x -= GAP + width("bp")
+    p1.row(x, "bp", alternate(FET["bp"][3], "VDD", "IB"), ["IB"] * FET["bp"][3])
+    x -= GAP + width("clpp")
+    p1.row(x, "clpp", ["VDD", "IB"], ["EN"], {"EN": -1})
+    xclpp = x
+    x -= GAP + width("invp")
+    p1.row(x, "invp", ["VDD", "enb"], ["EN"], {"EN": -1})
+    xinvp = x
+    left, right = x - 1.0, xtf + 1.0
+    p1.taps("top", left, right)
+    p1.rail("IB", xclpp - 0.5, xtf + 0.5)
+    p1.rail("tail1", xt - 0.5, -xt + 0.5)
+
+    # P2: input pair in ABBA units of two fingers with a dummy at each end,
+    # and the feedforward pair beside it
+    p2 = Band(c, p1.next, ["in1", "f1"], [("tail1", "tailf"), "INP", "VDD"], [("x1a", "fa", "fb"), "x1b", "INN"],
+              taps=("top",), nwell=True)
+    units = FET["in1"][3] // 2
+    strips, gates = ["tail1", "tail1"], ["tail1"]
+    for k in range(2 * units):
+        a = k % 4 in (0, 3)
+        strips += ["x1a" if a else "x1b", "tail1"]
+        gates += ["INP", "INP"] if a else ["INN", "INN"]
+    strips.append("tail1")
+    gates.append("tail1")
+    xp = -width("in1", len(gates)) / 2
+    p2.row(xp, "in1", strips, gates, {"INN": -1})
+    nf = FET["f1"][3]
+    xf = xp - GAP - width("f1")
+    p2.row(xf, "f1", alternate(nf, "tailf", "fa"), ["INP"] * nf)
+    p2.row(-xf - width("f1"), "f1", alternate(nf, "tailf", "fb"), ["INN"] * nf, {"INN": -1})
+    for net in ("tail1", "x1a"):
+        p2.rail(net, xp - 0.25, -xp + 0.25)
+    for net in ("INP", "INN", "x1b"):
+        p2.rail(net, xf - 0.5, -xf + 0.5)
+    for side, net in ((-1, "fa"), (1, "fb")):
+        p2.rail(net, side * (-xf + 0.5), side * (-xp + 0.75))
+        p2.rail("tailf", side * (-xf + 0.5), side * (-xp + 0.75))
+    p2.taps("top", xf - 1.0, -xf + 1.0)
+    ports["INP"] = ("met2", xf, p2.y("INP"))
+    ports["INN"] = ("met2", xf, p2.y("INN"))
+    for k in range(6):
+        riser(c, (xp + 1.0) * (1 - k / 2.5), [p1.y("tail1"), p2.y("tail1")])  # spread over the pair
+    x_ff = -xf - width("f1") / 2
+    for side in (-1, 1):
+        riser(c, side * x_ff, [p1.y("tailf"), p2.y("tailf")])
+
+    # bias and enable risers run down just inside the Miller capacitors
+    x_nbias, x_enb, x_en = xf - 1.5, xf - 2.5, xf - 3.5
+    p1.rail("tailf", -x_ff - 0.5, xtf + 0.5)
+    p1.rail("nbias", *span(xbpn, xbpn + width("bpn"), x_nbias))
+    p1.rail("enb", *span(xinvp, xinvp + width("invp"), x_enb))
+    p1.rail("EN", *span(xinvp, xclpp + width("clpp") + 0.4, x_en))
+    ports["VDD"] = ("met2", left + 0.5, p1.y("VDD"))
+    ports["IB_OTA"] = ("met2", xtf, p1.y("IB"))
+    ports["EN"] = ("met2", xinvp, p1.y("EN"))
+
+    # P3: second-stage loads and output stage
+    p3 = Band(c, p2.next, ["out3", "ld2", "lc2"], ["VDD"], [("OUTN", "OUTP"), "x2a", "x2b"],
+              taps=("top",), nwell=True)
+    x = -GAP / 2 - width("lc2")
+    p3.twin(x, "lc2", alternate(FET["lc2"][3], "VDD", "x2a"), ["x2b"] * FET["lc2"][3], {"x2b": -1})
+    x -= GAP + width("ld2")
+    p3.twin(x, "ld2", alternate(FET["ld2"][3], "VDD", "x2a"), ["x2a"] * FET["ld2"][3], {"x2a": -1})
+    x -= GAP + width("out3")
+    p3.twin(x, "out3", alternate(FET["out3"][3], "VDD", "OUTN"), ["x2a"] * FET["out3"][3], {"x2a": -1})
+    xout = x
+    p3.taps("top", xout - 1.0, -xout + 1.0)
+    p3.rail("x2a", xout - 0.5, GAP / 2 + width("lc2") + 0.5)
+    p3.rail("x2b", -GAP / 2 - width("lc2") - 0.5, -xout + 0.5)
+    for side in (-1, 1):
+        riser(c, side * RISER["vdd"], [p1.y("VDD"), p2.y("VDD"), p3.y("VDD")])
+    c.box("nwell", left - 0.5, p3.ybottom + 1.0, right + 0.5, p1.ytop)
+
+    # N1: first-stage diode and cross-coupled loads
+    n1 = Band(c, p3.next - 1.0, ["ld1", "lc1"], ["x1a", "x1b"], [("sc1a", "sc1b"), ("sd1a", "sd1b")],
+              taps=("top",))
+    x = -GAP / 2 - width("lc1")
+    n1.twin(x, "lc1", alternate(FET["lc1"][3], "sc1a", "x1a"), ["x1b"] * FET["lc1"][3])
+    xlc = x
+    x -= GAP + width("ld1")
+    n1.twin(x, "ld1", alternate(FET["ld1"][3], "sd1a", "x1a"), ["x1a"] * FET["ld1"][3])
+    xn1 = x
+    n1_tap = n1.taps("top", xn1 - 0.5, -xn1 + 0.5)
+
+    # R: degeneration resistors with a dummy at each end, Miller zero resistors apart
+    pitch = RES["rd1"][0] + 1.2
+    order = ["dummy", "rd1a", "rc1a", "rc1b", "rd1b", "dummy"]
+    length = {"dummy": max(RES["rd1"][1], RES["rc1"][1])}
+    length.update({name + side: RES[name][1] for name in ("rd1", "rc1") for side in "ab"})
+    top = n1.ybottom - BAND_GAP - 2.5
+    bottom_end = top - max(length.values())
+    vss = bottom_end - 2.08 - 1.2
+    tap(c, -RISER["tap"] - 1.0, vss, RISER["tap"] + 1.0)
+    for k, name in enumerate(order):
+        xc = (k - (len(order) - 1) / 2) * pitch
+        bottom, head = res(c, xc, top - length[name], RES["rd1"][0], length[name])
+        c.box("met1", bottom[0], vss + 0.1, bottom[2], head[3] if name == "dummy" else bottom[3])
+        if name != "dummy":
+            stub(c, xc, head, n1.y("s" + name[1:]))
+    edge = (len(order) - 1) / 2 * pitch + RES["rd1"][0] / 2
+    res_implants(c, -edge, bottom_end - 2.08, edge, top + 2.08)
+    n1.rail("sc1a", xlc - 0.5, -0.2)
+    n1.rail("sc1b", 0.2, -xlc + 0.5)
+    n1.rail("sd1a", xn1 - 0.5, -1.5 * pitch + 0.5)
+    n1.rail("sd1b", 1.5 * pitch - 0.5, -xn1 + 0.5)
+    n1.rail("x1a", xn1 - 0.5, -xn1 + 0.5)
+    n1.rail("x1b", xn1 - 0.5, -xn1 + 0.5)
+    w, l = RES["rz1"]
+    zero = {}
+    for side in (-1, 1):
+        xc = side * RISER["zero"]
+        bottom, head = res(c, xc, top - l, w, l)
+        res_implants(c, xc - w / 2, top - l - 2.08, xc + w / 2, top + 2.08)
+        stub(c, xc, head, n1.y("x1b" if side < 0 else "x1a"))
+        stack(c, "met1", "met4", xc - 0.5, bottom[1] + 0.05, xc + 0.5, bottom[1] + 1.05)
+        zero[side] = (xc, bottom[1] + 0.55)
+    for side in (-1, 1):
+        riser(c, side * RISER["tap"], [n1_tap, vss + 0.205])
+
+    # N2: second-stage pair, CMFB and feedforward mirrors, gmf pair, tails and NMOS bias
+    n2 = Band(c, vss - BAND_GAP - 0.5, ["tail3", "gmf", "mf", "mfd", "cm2", "in2", "tail2", "bn", "clpn", "invn"],
+              [("x2a", "OUTN", "x2b", "OUTP", "enb"), ("x1a", "EN"), "x1b", ("fa", "fb")],
+              ["tail2", "tail3", "nbias", "CMC", "VSS"], taps=("bottom",))
+    nf = FET["tail2"][3]
+    x2 = -width("tail2") / 2
+    n2.row(x2, "tail2", alternate(nf, "VSS", "tail2"), ["nbias"] * nf, {"nbias": -1})
+    nf = FET["in2"][3]
+    x = x2 - GAP - width("in2")
+    n2.twin(x, "in2", alternate(nf, "tail2", "x2a"), ["x1a"] * nf)
+    xin2 = x
+    x -= GAP + width("cm2")
+    n2.twin(x, "cm2", alternate(FET["cm2"][3], "VSS", "x2a"), ["CMC"] * FET["cm2"][3], {"CMC": -1})
+    nf = FET["mf"][3]
+    x -= GAP + width("mf")
+    n2.twin(x, "mf", alternate(nf, "VSS", "x2a"), ["fa"] * nf)
+    xmf = x
+    nf = FET["mfd"][3]
+    x -= GAP + width("mfd")
+    n2.twin(x, "mfd", alternate(nf, "VSS", "fa"), ["fa"] * nf)
+    x -= GAP + width("gmf")
+    n2.twin(x, "gmf", alternate(FET["gmf"][3], "tail3", "OUTN"), ["x1b"] * FET["gmf"][3])
+    xgmf = x
+    half = FET["tail3"][3] // 2
+    x -= GAP + width("tail3", half)
+    n2.twin(x, "tail3", alternate(half, "VSS", "tail3"), ["nbias"] * half, {"nbias": -1}, end=-1)
+    xt3 = x
+    x -= 0.4 + GAP + width("bn")
+    n2.row(x, "bn", alternate(FET["bn"][3], "VSS", "nbias"), ["nbias"] * FET["bn"][3], {"nbias": -1})
+    x -= GAP + width("clpn")
+    n2.row(x, "clpn", ["VSS", "nbias"], ["enb"])
+    x -= GAP + width("invn")
+    n2.row(x, "invn", ["VSS", "enb"], ["EN"])
+    xl2 = x
+    n2.taps("bottom", xl2 - 1.0, -xt3 + 1.5)
+    n2.rail("x2a", xmf - 0.25, xin2 + width("in2") + 0.5)
+    n2.rail("x2b", -xin2 - width("in2") - 0.5, -xmf + 0.25)
+    n2.rail("OUTN", xgmf - 0.5, xgmf + width("gmf") + 0.25)
+    n2.rail("OUTP", -xgmf - width("gmf") - 0.25, -xgmf + 0.5)
+    n2.rail("fa", -x_ff - 0.5, xmf + width("mf") + 0.3)
+    n2.rail("fb", -xmf - width("mf") - 0.3, x_ff + 0.5)
+    n2.rail("enb", *span(xl2, x_enb))
+    n2.rail("EN", *span(xl2, x_en))
+    n2.rail("x1a", -RISER["x1"] - 0.5, -xgmf + 0.5)
+    n2.rail("x1b", xgmf - 0.5, RISER["x1"] + 0.5)
+    n2.rail("tail2", xin2 - 0.5, -xin2 + 0.5)
+    n2.rail("tail3", xt3 - 0.5, -xt3 + 0.5)
+    n2.rail("nbias", xl2 - 0.5, -xt3 + 1.0)
+    n2.rail("CMC", x_en, -xt3 + 1.0)
+    ports["VSS"] = ("met2", xl2, n2.y("VSS"))
+
+    # risers between the bands
+    riser(c, x_nbias, [p1.y("nbias"), n2.y("nbias")])
+    riser(c, x_enb, [p1.y("enb"), n2.y("enb")])
+    riser(c, x_en, [p1.y("EN"), n2.y("EN")])
+    for side in (-1, 1):
+        a = "a" if side < 0 else "b"
+        riser(c, side * RISER["x1"], [p2.y("x1" + a), n1.y("x1" + a), n2.y("x1" + a)])
+        riser(c, side * RISER["x2"], [p3.y("x2" + a), n2.y("x2" + a)])
+        riser(c, (xgmf + width("gmf") / 2) * -side, [p3.y("OUTN"), n2.y("OUTN" if side < 0 else "OUTP")])
+        riser(c, side * x_ff, [p2.y("f" + a), n2.y("f" + a)])
+        riser(c, side * RISER["vss"], [vss + 0.205, n2.y("VSS")])
+
+    # Miller capacitors beside the second stage: top plate behind the zero
+    # resistor, bottom plate on the output
+    w, l = MIM["cm"]
+    ymid = (p3.ytop + n2.ytop) / 2
+    for side in (-1, 1):
+        out = "OUTN" if side < 0 else "OUTP"
+        inner = side * (-x_en + MIM_SPACE)
+        x0 = inner - w if side < 0 else inner
+        bottom, plate = mim(c, x0, ymid - l / 2, w, l)
+        tab = bottom[2] if side < 0 else bottom[0]
+        c.box("met3", tab, p3.y(out) - 0.4, tab - side * 1.0, p3.y(out) + 0.4)
+        via_pad(c, tab - side * 0.5, p3.y(out), "met2", "met3", 0.6)
+        xz, yz = zero[side]
+        xin = (plate[2] if side < 0 else plate[0]) + side * 2.0
+        yin = min(max(yz, plate[1] + 1.0), plate[3] - 1.0)
+        c.box("met4", xz, yz - 0.4, xin, yz + 0.4)
+        if yin != yz:
+            c.box("met4", xin - 0.4, yz, xin + 0.4, yin)
+        p3.rail(out, tab - side * 0.2, -side * (xout + width("out3") + 0.5))
+        ports[out] = ("met2", side * (-xout), p3.y(out))
+    hooks = {"next": n2.next, "x_en": x_en, "VDD": p3.y("VDD"), "EN": n2.y("EN"),
+             "CMC": n2.y("CMC"), "VSS": n2.y("VSS")}
+    return ports, hooks
+
+
+# ---------------------------------------------------------------------------
+# CMFB
+# ---------------------------------------------------------------------------
+
+def cmfb(c, hooks):
+    """Draws the CMFB below the OTA; returns its port anchors."""
+    ports = {}
+    ytop = hooks["next"]
+    x_col = CMFB_LEFT
+
+    # C1: NMOS mirror load of the error amplifier and the enable clamp
+    c1 = Band(c, ytop, ["c_ld", "c_invn", "c_clpn"], ["VSS"], ["CMC", "ref", "c_enb", "EN"], taps=("top",))
+    x = x_col
+    c1.row(x, "c_invn", ["VSS", "c_enb"], ["EN"], {"EN": -1})
+    x += width("c_invn") + GAP
+    c1.row(x, "c_clpn", ["VSS", "CMC"], ["c_enb"], {"c_enb": -1})
+    x += width("c_clpn") + GAP
+    c1.row(x, "c_ld", ["VSS", "ref"], ["ref"], {"ref": -1})
+    x += width("c_ld") + GAP
+    c1.row(x, "c_ld", ["VSS", "CMC"], ["ref"], {"ref": -1})
+
+    # C2: error amplifier pair, its tail and bias, the enable clamp
+    c2 = Band(c, c1.next, ["c_in", "c_tail", "c_bp", "c_invp", "c_clpp"],
+              ["CMC", "ref", "c_enb", "EN", "VCM"], ["ctail", "IB_CMFB", "sense", "VDD"],
+              taps=("bottom",), nwell=True)
+    x = x_col
+    c2.row(x, "c_invp", ["VDD", "c_enb"], ["EN"])
+    x += width("c_invp") + GAP
+    c2.row(x, "c_clpp", ["VDD", "IB_CMFB"], ["EN"])
+    x += width("c_clpp") + GAP
+    nf = FET["c_bp"][3]
+    c2.row(x, "c_bp", alternate(nf, "VDD", "IB_CMFB"), ["IB_CMFB"] * nf, {"IB_CMFB": -1})
+    x += width("c_bp") + GAP
+    nf = FET["c_tail"][3]
+    c2.row(x, "c_tail", alternate(nf, "VDD", "ctail"), ["IB_CMFB"] * nf, {"IB_CMFB": -1})
+    x += width("c_tail") + 0.4 + GAP
+    # single-finger ABBA: the sense side at both ends of each group, VCM in the middle
+    nf = 2 * FET["c_in"][3]
+    strips = ["ctail" if i % 2 else ("CMC" if i // 2 % 2 == 0 else "ref") for i in range(nf + 1)]
+    gates = ["sense" if j % 4 in (0, 3) else "VCM" for j in range(nf)]
+    c2.row(x, "c_in", strips, gates, {"sense": -1})
+    x_c2 = x + width("c_in", nf)
+    right = x_c2 + 5.0
+    for net in ("CMC", "ref", "c_enb", "EN"):
+        c1.rail(net, x_col - 0.5, right)
+        c2.rail(net, x_col - 0.5, right)
+    c1.taps("top", x_col - 4.0, right)
+    c2.rail("VCM", x_col - 0.5, x_c2 + 0.5)
+    c2.rail("ctail", x_col + 3.0, x_c2 + 0.5)
+    c2.rail("IB_CMFB", x_col - 0.5, x_c2 - width("c_in", nf) - 0.5)
+    c2.rail("sense", x_col - 6.0, x_c2 + 0.5)
+    c2.taps("bottom", x_col - 1.0, right + 1.0)
+    riser(c, x_c2 + 1.0, [hooks["CMC"], c1.y("CMC"), c2.y("CMC")])
+    for k, net in enumerate(("ref", "c_enb")):
+        riser(c, x_c2 + 2.0 + k, [c1.y(net), c2.y(net)])
+    riser(c, hooks["x_en"], [hooks["EN"], c1.y("EN"), c2.y("EN")])
+    riser(c, x_col + 1.0, [hooks["VSS"], c1.y("VSS")])
+    ports["VCM"] = ("met2", x_col, c2.y("VCM"))
+    ports["IB_CMFB"] = ("met2", x_col, c2.y("IB_CMFB"))
+
+    # C3: loop compensation MOS capacitor, its fingers over several rows
+    nf = FET["c_cc"][3] // CAP_ROWS
+    x0 = right + 3.0
+    x1 = x0 + width("c_cc", nf)
+    vdd, zc = [c2.y("VDD")], []
+    y = ytop
+    for _ in range(CAP_ROWS):
+        row = Band(c, y, ["c_cc"], ["zc"], ["VDD"], taps=("bottom",), nwell=True)
+        row.row(x0, "c_cc", ["VDD"] * (nf + 1), ["zc"] * nf)
+        row.taps("bottom", x0 - 1.0, x1 + 1.0)
+        row.rail("VDD", right + 0.5, x1 + 1.0)
+        row.rail("zc", x0 - 0.5, x1 + 3.5)
+        vdd.append(row.y("VDD"))
+        zc.append(row.y("zc"))
+        y = row.next
+    c2.rail("VDD", x_col - 1.0, right + 1.5)
+    riser(c, right + 1.0, [hooks["VDD"]] + vdd)
+    riser(c, x1 + 2.5, zc)
+    c.box("nwell", x_col - 1.5, c2.ybottom + 0.2, x1 + 1.7, c2.y1 + 1.0)
+    c.box("nwell", x0 - 1.7, y + BAND_GAP + 0.2, x1 + 1.7, ytop)
+
+    # loop zero resistor, CMC at its top and zc at its bottom
+    w, l = RES["rz"]
+    xr = x1 + 6.0
+    yr = zc[-1] - 1.0
+    bottom, head = res(c, xr, yr, w, l)
+    res_implants(c, xr - w / 2, yr - 2.08, xr + w / 2, yr + l + 2.08)
+    c.box("met2", x_c2 + 0.5, hooks["CMC"] - 0.2, xr + 0.4, hooks["CMC"] + 0.2)
+    stub(c, xr, head, hooks["CMC"])
+    c.box("met2", x1 + 2.0, zc[-1] - 0.2, xr + 0.4, zc[-1] + 0.2)
+    stub(c, xr, bottom, zc[-1], top=False)
+
+    # sense resistors: interleaved straight pieces in series, a dummy at each end
+    w, length = RES["rs"]
+    pieces = 2 * SENSE_SEGMENTS + 2
+    pitch = w + 0.51
+    xs = [x_col - 8.0 - (pieces - 1 - k) * pitch for k in range(pieces)]
+    piece = length / SENSE_SEGMENTS
+    yb1 = ytop - 4.6
+    yb0 = yb1 - piece
+    heads = [res(c, x, yb0, w, piece) for x in xs]
+    res_implants(c, xs[0] - w / 2, yb0 - 2.08, xs[-1] + w / 2, yb1 + 2.08)
+    track = {"sense": yb0 - 3.3, "SNSP": yb0 - 4.1, "SNSN": yb0 - 4.9}
+    yvss = yb0 - 6.1
+    tap(c, xs[0] - 1.0, yvss, x_col - 2.5)
+    riser(c, x_col - 3.0, [yvss + 0.205, c1.y("VSS")])
+    for k in (0, pieces - 1):
+        c.box("met1", xs[k] - 0.2, yvss + 0.1, xs[k] + 0.2, heads[k][1][3])
+    # Links of the SNSP chain run high in the heads and those of the SNSN chain
+    # low, so each passes over the other chain's heads without a via.
+    for chain, first in (("SNSP", 1), ("SNSN", 2)):
+        ks = list(range(first, pieces - 1, 2))
+        for i in range(len(ks) - 1):
+            end = 1 - i % 2
+            yl = heads[ks[i]][end][1] + (1.45 if first == 1 else 0.55)
+            c.box("met2", xs[ks[i]] - 0.2, yl - 0.2, xs[ks[i + 1]] + 0.2, yl + 0.2)
+            for k in ks[i:i + 2]:
+                c.box("via1", xs[k] - 0.075, yl - 0.075, xs[k] + 0.075, yl + 0.075)
+        # chain ends
+        for k, net in ((ks[0], chain), (ks[-1], "sense")):
+            head = heads[k][0]
+            y = track[net]
+            c.box("met1", xs[k] - 0.2, y - 0.2, xs[k] + 0.2, head[3])
+            c.box("via1", xs[k] - 0.075, y - 0.075, xs[k] + 0.075, y + 0.075)
+    w, l = MIM["cs"]
+    x_left = xs[0] - 1.0
+    for net in ("SNSP", "SNSN"):
+        c.box("met2", x_left, track[net] - 0.2, xs[0] + 2 * w + 6.0, track[net] + 0.2)
+        ports[net] = ("met2", x_left + 0.5, track[net])
+    c.box("met2", x_left, track["sense"] - 0.2, x_col - 4.5, track["sense"] + 0.2)
+    riser(c, x_col - 5.0, [track["sense"], c2.y("sense")])
+
+    # sense capacitors below the resistors, top plate on sense
+    for k, net in enumerate(("SNSP", "SNSN")):
+        x0 = xs[0] + k * (w + 4.0)
+        bottom, plate = mim(c, x0, track["SNSN"] - 3.0 - l, w, l)
+        xm = (x0 + x0 + w) / 2
+        c.box("met3", x0 + 1.0 - 0.2, bottom[3] - 1.0, x0 + 1.0 + 0.4, track[net] + 0.4)
+        via_pad(c, x0 + 1.2, track[net], "met2", "met3", 0.6)
+        via_pad(c, xm + 2.0, track["sense"], "met2", "met4", 0.6)
+        c.box("met4", xm + 1.7, plate[3] - 1.0, xm + 2.3, track["sense"])
+    return ports
+
+
+# ---------------------------------------------------------------------------
+# Top cell and picture
+# ---------------------------------------------------------------------------
+
+def render(layout_path, picture_path):
+    view = lay.LayoutView()
+    view.load_layout(layout_path, 0)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout",
+                                       "tech", "sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(picture_path, 900, 800)
+
+
+def main(out):
+    c = Canvas("tia_core")
+    ports, hooks = ota(c, 0.0)
+    ports.update(cmfb(c, hooks))
+    for name, (metal, x, y) in ports.items():
+        c.label(metal, name, x, y)
+    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
+    c.layout.write(out)
+    box = c.cell.dbbox()
+    print(f"tia_core: {box.width():.1f} x {box.height():.1f} um, {len(ports)} ports, {out}")
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    render(out, os.path.join(root, "doc", "layout.png"))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout/tia_core.gds")
