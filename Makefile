@@ -28,7 +28,7 @@ endif
 DEPS_STAMP := build/deps.stamp
 CORE_GDS   := build/layout/tia_core.gds
 
-.PHONY: all deps typ corners crossings mc test signoff record layout post model datasheet clean
+.PHONY: all deps typ corners crossings post mc test signoff record layout model datasheet clean
 
 all: typ
 
@@ -47,33 +47,46 @@ $(DEPS_STAMP): requirements.txt
 # Benches
 # ---------------------------------------------------------------------------
 
-typ: deps
+# Every bench at one corner into build/SWEEP/RUN: $(1) sweep, $(2) run name,
+# $(3) corner, $(4) further signoff sim options. A missed row is listed and
+# not fatal, because signoff sim also judges the tt-only power row at every
+# corner. A run that crashes or leaves a row unmeasured fails the sweep.
+define sweep_run
+  log=build/$(1)/$(2).log; mkdir -p build/$(1); \
+  $(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $(3) $(4) $(JOBS) --out build/$(1)/$(2) \
+    > $$log 2>&1; code=$$?; \
+  [ $$code -le 1 ] || { echo "$(1): $(2) exited with $$code"; status=1; }; \
+  grep -h "not measured" $$log && status=1; \
+  grep -h "^row .*, missed" $$log;
+endef
+
+typ: deps $(CORE_GDS)
 	@set -e; for bench in $(TYP_BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt; \
 	done
 
+# schematic of the core at every corner
 corners: deps
-	@set -e; for corner in $(CORNERS); do \
-	  for bench in $(BENCHES); do \
-	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner; \
-	  done; \
-	done
-
-# One run folder a crossing. A missed row is recorded and listed, not fatal,
-# because signoff sim also prints the tt-only power row at every crossing. A
-# run that crashes or leaves a row unmeasured fails the target.
-crossings: deps
-	@mkdir -p build/crossings; status=0; \
-	for crossing in $(CROSSINGS); do \
-	  corner=$${crossing%%:*}; vdd=$${crossing##*:}; log=build/crossings/$$corner-$$vdd.log; \
-	  $(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $$corner --at vdd=$$vdd $(JOBS) \
-	    --out build/crossings/$$corner-$$vdd > $$log 2>&1; code=$$?; \
-	  [ $$code -le 1 ] || { echo "crossings: $$corner at $$vdd V exited with $$code"; status=1; }; \
-	  grep -h "not measured" $$log && status=1; \
-	  grep -h "^row .*, missed" $$log; \
+	@status=0; for corner in $(CORNERS); do \
+	  $(call sweep_run,corners,$$corner,$$corner,--schematic) \
 	done; exit $$status
 
-mc: deps
+# extracted core at every corner, and the core's own CMFB row
+post: deps $(CORE_GDS)
+	@status=0; for corner in $(CORNERS); do \
+	  $(call sweep_run,post,$$corner,$$corner,) \
+	done; \
+	$(SIGNOFF) sim signoff/tia_core.toml core_loop $(JOBS) --out build/post/core || status=1; \
+	exit $$status
+
+# supply ends of the range on the extracted core, recorded by make record
+crossings: deps $(CORE_GDS)
+	@status=0; for crossing in $(CROSSINGS); do \
+	  corner=$${crossing%%:*}; vdd=$${crossing##*:}; \
+	  $(call sweep_run,crossings,$$corner-$$vdd,$$corner,--at vdd=$$vdd) \
+	done; exit $$status
+
+mc: deps $(CORE_GDS)
 	$(SIGNOFF) sim $(CONFIG) offset_l --corner tt
 
 # ---------------------------------------------------------------------------
@@ -88,11 +101,11 @@ test: deps $(CORE_GDS)
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
-signoff: deps
+signoff: deps $(CORE_GDS)
 	$(SIGNOFF) run $(CONFIG)
 
 # crossings are read from their last make crossings
-record: deps
+record: deps $(CORE_GDS)
 	$(SIGNOFF) run $(CONFIG)
 	$(PYTHON) tools/record_results.py doc/results.rst build/signoff/tia/spec/values.csv \
 	  --crossings $(foreach crossing,$(CROSSINGS),build/crossings/$(subst :,-,$(crossing))/spec/values.csv)
@@ -111,7 +124,7 @@ $(CORE_GDS): layout/tia_core.py
 # Parts not built yet
 # ---------------------------------------------------------------------------
 
-post model datasheet:
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending"
 	@exit 1
 
