@@ -16,6 +16,8 @@ BENCHES   := $(BENCHES_L) $(BENCHES_H) function offset_l
 CORNERS   := tt ss_cold ss_hot ff_hot ff_cold
 # supply ends of the range that no locked corner holds
 CROSSINGS := ss_hot:1.9 ss_cold:1.9 ff_hot:1.7 ff_cold:1.7
+# passives against transistors, corners of benches/crossings.toml
+PASSIVE_CROSSINGS := ss_lowrc_cold ff_highrc_hot
 
 ifeq ($(RANGE),L)
 TYP_BENCHES := $(BENCHES_L)
@@ -48,12 +50,12 @@ $(DEPS_STAMP): requirements.txt
 # ---------------------------------------------------------------------------
 
 # Every bench at one corner into build/SWEEP/RUN: $(1) sweep, $(2) run name,
-# $(3) corner, $(4) further signoff sim options. A missed row is listed and
+# $(3) corner, $(4) further signoff sim options, $(5) configuration. A missed row is listed and
 # not fatal, because signoff sim also judges the tt-only power row at every
 # corner. A run that crashes or leaves a row unmeasured fails the sweep.
 define sweep_run
   log=build/$(1)/$(2).log; mkdir -p build/$(1); \
-  $(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $(3) $(4) $(JOBS) --out build/$(1)/$(2) \
+  $(SIGNOFF) sim $(5) $(BENCHES) --corner $(3) $(4) $(JOBS) --out build/$(1)/$(2) \
     > $$log 2>&1; code=$$?; \
   [ $$code -le 1 ] || { echo "$(1): $(2) exited with $$code"; status=1; }; \
   grep -h "not measured" $$log && status=1; \
@@ -68,22 +70,26 @@ typ: deps $(CORE_GDS)
 # schematic of the core at every corner
 corners: deps
 	@status=0; for corner in $(CORNERS); do \
-	  $(call sweep_run,corners,$$corner,$$corner,--schematic) \
+	  $(call sweep_run,corners,$$corner,$$corner,--schematic,$(CONFIG)) \
 	done; exit $$status
 
 # extracted core at every corner, and the core's own CMFB row
 post: deps $(CORE_GDS)
 	@status=0; for corner in $(CORNERS); do \
-	  $(call sweep_run,post,$$corner,$$corner,) \
+	  $(call sweep_run,post,$$corner,$$corner,,$(CONFIG)) \
 	done; \
 	$(SIGNOFF) sim signoff/tia_core.toml core_loop $(JOBS) --out build/post/core || status=1; \
 	exit $$status
 
-# supply ends of the range on the extracted core, recorded by make record
+# supply ends of the range, then passives against transistors, on the
+# extracted core, recorded by make record
 crossings: deps $(CORE_GDS)
 	@status=0; for crossing in $(CROSSINGS); do \
 	  corner=$${crossing%%:*}; vdd=$${crossing##*:}; \
-	  $(call sweep_run,crossings,$$corner-$$vdd,$$corner,--at vdd=$$vdd) \
+	  $(call sweep_run,crossings,$$corner-$$vdd,$$corner,--at vdd=$$vdd,$(CONFIG)) \
+	done; \
+	for corner in $(PASSIVE_CROSSINGS); do \
+	  $(call sweep_run,crossings,$$corner,$$corner,,benches/crossings.toml) \
 	done; exit $$status
 
 mc: deps $(CORE_GDS)
@@ -104,11 +110,13 @@ test: deps $(CORE_GDS)
 signoff: deps $(CORE_GDS)
 	$(SIGNOFF) run $(CONFIG)
 
-# crossings are read from their last make crossings
+# crossings and the schematic corners are read from their last sweeps
 record: deps $(CORE_GDS)
 	$(SIGNOFF) run $(CONFIG)
 	$(PYTHON) tools/record_results.py doc/results.rst build/signoff/tia/spec/values.csv \
-	  --crossings $(foreach crossing,$(CROSSINGS),build/crossings/$(subst :,-,$(crossing))/spec/values.csv)
+	  --crossings $(foreach crossing,$(CROSSINGS),build/crossings/$(subst :,-,$(crossing))/spec/values.csv) \
+	    $(foreach corner,$(PASSIVE_CROSSINGS),build/crossings/$(corner)/spec/values.csv) \
+	  --schematic $(foreach corner,$(CORNERS),build/corners/$(corner)/spec/values.csv)
 
 # ---------------------------------------------------------------------------
 # Drawn core, with the Python that has the klayout module
