@@ -12,8 +12,8 @@ The plan was reviewed from the specification and the plan alone, before any
 circuit existed, by hand calculation and two one-device simulations. The table
 below gives each finding with its failing case, its severity, the fix carried
 by the design and the test or run that now covers it. Figures are from the
-schematic in the whole run ``signoff run signoff/tia.toml`` recorded in
-``doc/results.rst``.
+whole run ``signoff run signoff/tia.toml`` recorded in ``doc/results.rst``,
+with the core extracted from its layout.
 
 .. list-table::
    :header-rows: 1
@@ -31,9 +31,10 @@ schematic in the whole run ``signoff run signoff/tia.toml`` recorded in
      - LVT PMOS constant-gm bias, so gm1 follows 1/R. LVT TG, NMOS of
        32/0.15, 67 ohm at ss_cold. The 5 kohm branch is shortened so that
        range H gives 72 dBohm with the TG.
-     - Rows bw_l and bw_h at ss_cold (0.737 and 3.65 MHz). Row tg_resistance
-       from small_h. The crossings are not run yet and stand in
-       signoff/pending.
+     - Rows bw_l and bw_h at every corner (worst 0.743 and 3.660 MHz at
+       ss_hot). Row tg_resistance from small_h (85 ohm at ss_hot).
+       ``make crossings`` ran the supply ends and passives against
+       transistors once, and every row held there.
    * - R2
      - high
      - Stage-1 loads of 1 um length give noise_l near 11 pA/rtHz.
@@ -58,15 +59,16 @@ schematic in the whole run ``signoff run signoff/tia.toml`` recorded in
      - high
      - Start-up stretches to 4 to 7 us at ss_cold.
      - Budget of 3 us at ss_cold. The CMFB starts from a clamped CMC node.
-     - Rows startup_l, startup_h and bias_start at ss_cold (0.80, 0.74 and
+     - Rows startup_l, startup_h and bias_start at ss_cold (0.91, 0.83 and
        0.03 us).
    * - R5
      - medium
      - Miller capacitance falls at ff_hot while the loads do not, so the
        phase margin drops towards 55 degrees.
-     - 65.8 degrees at tt with 6 mS of gmf per side.
-     - Rows pm_diff_l and pm_diff_h at ff_hot (60.5 and 60.3 degrees). The
-       extracted core is not drawn yet.
+     - 67.9 degrees at tt with 6 mS of gmf per side and a zero resistor in
+       series with each Miller capacitor.
+     - Rows pm_diff_l and pm_diff_h at every corner on the extracted core
+       (62.4 degrees at ff_hot, against 66.0 on the schematic).
    * - R6
      - medium
      - The Miller capacitors close a common-mode loop through stage 1 with no
@@ -103,13 +105,13 @@ schematic in the whole run ``signoff run signoff/tia.toml`` recorded in
        a 20 uA nominal point in a 0 to 40 uA range, with an integrating
        output for a small static error.
      - Rows cm_static and cmc_current at every corner (0.701 to 0.706 V,
-       14.8 to 19.3 uA).
+       14.8 to 20.9 uA).
    * - R10
      - medium
      - A PMOS pair with its gates at 0.7 V keeps only about 0.17 V of tail VSD
        at ss_cold.
      - LVT PMOS pairs with L of 0.5 um and wide tails.
-     - Rows tail_vsd_ota and tail_vsd_cmfb at ss_cold (0.300 and 0.288 V).
+     - Rows tail_vsd_ota and tail_vsd_cmfb at ss_cold (0.255 and 0.288 V).
    * - R11
      - low
      - The one-pole bandwidth formula of the plan did not give its table.
@@ -170,9 +172,8 @@ was checked against the circuit and the benches as they stand.
 The first whole circuit was read as netlists and waveforms and run at two
 corners that the lock did not hold then, ss_hot and ff_cold. The lock now holds
 both. The table gives each finding with the change it led to and the test or
-run that covers it. Figures marked schematic come from ``signoff sim`` runs of
-the named bench on the schematic, and those marked extracted from the whole
-run recorded in ``doc/results.rst``.
+run that covers it. Figures marked extracted come from the whole run recorded
+in ``doc/results.rst``, with the core extracted from its layout.
 
 .. list-table::
    :header-rows: 1
@@ -192,7 +193,7 @@ run recorded in ``doc/results.rst``.
        resistor in series with each, lighter stage-1 and stage-2 loads, and
        the SMFFC input feedforward pair. Power at tt is 2.75 mW. The steps
        and their failures are in ``doc/failure-bandwidth-ss-hot.rst``.
-     - Rows bw_l and bw_h at ss_hot (BW_SS_HOT). loop_l and loop_h print the
+     - Rows bw_l and bw_h at ss_hot (0.743 and 3.660 MHz, extracted). loop_l and loop_h print the
        loop gain at 0.7 and 3.5 MHz (t700k_db, t3m5_db).
    * - C2
      - medium
@@ -201,7 +202,7 @@ run recorded in ``doc/results.rst``.
      - loop_l and loop_h print gm_diff_db, the worst margin where the phase
        crosses -180 degrees.
      - Own rows gain_margin_l and gain_margin_h, at least 10 dB at every
-       corner (GM_WORST). pytest checks the measurement on a known three-pole
+       corner (worst 10.89 dB in L and 10.95 dB in H at ff_hot, extracted). pytest checks the measurement on a known three-pole
        loop.
    * - C3
      - medium
@@ -219,7 +220,7 @@ run recorded in ``doc/results.rst``.
      - offset_l prints the settled output common mode of each sample, or 0 V
        for a sample whose supply current is under its floor.
      - Own row cm_mismatch_l, every one of 30 fixed seeds within 20 mV of
-       0.7 V (CM_MISMATCH).
+       0.7 V (0.6945 to 0.7122 V, extracted).
    * - C5
      - medium
      - The dead-circuit floor was a table keyed by corner inside the
@@ -234,8 +235,9 @@ run recorded in ``doc/results.rst``.
      - On each enable the output common mode falls towards 0.1 V for about
        0.5 us before the CMFB catches it.
      - Not changed. The excursion is stated for the datasheet.
-     - startup_l and startup_h print cm_excursion_mv and cm_extreme_v
-       (EXCURSION).
+     - startup_l and startup_h print cm_excursion_mv and cm_extreme_v. The
+       largest excursion is 585 mV, down to 0.115 V, in L at ss_cold, and
+       346 mV, up to 1.046 V, in H at ff_hot (extracted).
    * - C7
      - low
      - The OTA's differential DC gain of about 60 dB is low for three stages

@@ -5,21 +5,23 @@ the baseband of a current-mode receiver on SKY130. A passive mixer drives its
 virtual-ground inputs with current, and it delivers a differential voltage at a
 0.7 V common mode to the channel filter and ADC. Pin RNG selects 86 dBohm
 (range L) or 72 dBohm (range H). It runs from one 1.7 to 1.9 V supply over
--40 to 85 C and draws 2.3 mW at 1.8 V and 27 C.
+-40 to 85 C and draws 2.75 mW at 1.8 V and 27 C.
 
 ## 1. Block diagram
 
-The TIA is a three-stage OTA with single Miller capacitor compensation and a
-feedforward output stage, closed by a switched resistive feedback network. Each
-block is one hand-written SPICE subcircuit in `circuit/`.
+The TIA is a three-stage OTA with single Miller capacitor compensation, a
+feedforward output stage and an input feedforward pair (SMFFC), closed by a
+switched resistive feedback network. Each block is one hand-written SPICE
+subcircuit in `circuit/`. The core (OTA and CMFB) is drawn, and the bias and
+feedback network stay schematic with estimated wire loads.
 
 ```
             +----------------- Cf 8p ---------+--- Rf 20k ---+
             |                                 +- 4.9k - TG --+  TG closed in H
   INP o-----+------+                                         |
                    |   +------------- tia_core -----------+  |
-                   +---| tia_ota   PMOS pair, CS, CS/gmf  |--+--o OUTP
-                   +---|           Miller C per side      |--+--o OUTN
+                   +---| tia_ota   PMOS pair, NMOS pair,  |--+--o OUTP
+                   +---|   PMOS/gmf, gmf1, Miller C + Rz  |--+--o OUTN
                    |   | tia_cmfb  R sense, pair, CMC     |  |
                    |   +----------------------------------+  |
   INN o-----+------+        IB ^      VCM ^      EN ^        |
@@ -32,10 +34,10 @@ The blocks are listed below with their ports.
 | Block | Ports | Content |
 |---|---|---|
 | `tia_bias` | VDD VSS EN IB_OTA IB_CMFB | LVT PMOS beta multiplier, start-up branch, EN clamps, 20 and 10 uA sinks |
-| `tia_ota` | VDD VSS INP INN OUTP OUTN CMC IB EN | LVT PMOS pair, NMOS common-source stage, PMOS output with NMOS gmf pair, MIM Miller capacitors |
+| `tia_ota` | VDD VSS INP INN OUTP OUTN CMC IB EN | LVT PMOS input pair, stage 2 and gmf as source-coupled LVT NMOS pairs whose halves act as common-source stages, PMOS common-source output, LVT PMOS gmf1 pair into stage 2 through NMOS mirrors, MIM Miller capacitors with 220 ohm zero resistors |
 | `tia_cmfb` | VDD VSS OUTP OUTN VCM CMC IB EN | 100 kohm output sensing, LVT PMOS error amplifier, integrating CMC output |
 | `tia_feedback` | VDD VSS INP INN OUTP OUTN RNG | Rf 20 kohm, 4.9 kohm through an LVT TG at the virtual ground, Cf 8 pF |
-| `tia_core` | VDD VSS INP INN OUTP OUTN SNSP SNSN VCM IB_OTA IB_CMFB EN | OTA and CMFB, with separate CMFB sense ports |
+| `tia_core` | VDD VSS INP INN OUTP OUTN SNSP SNSN VCM IB_OTA IB_CMFB EN | OTA and CMFB, with separate CMFB sense ports, drawn in `layout/tia_core.py` |
 | `tia` | VDD VSS INP INN OUTP OUTN VCM EN RNG | top level |
 
 ## 2. Pins
@@ -53,95 +55,147 @@ The top cell `tia` has these pins.
 
 Transimpedance is vout_diff / (iin_p - iin_n).
 
-## 3. Results at the typical corner
+## 3. Results
 
-The figures below come from the whole run `signoff run signoff/tia.toml`, each
-from the bench named in the second column, at tt (1.8 V, 27 C). Every figure is
-from the schematic with estimated wire loads, as no layout is drawn yet. The
-same run at ss_cold and ff_hot is recorded in `doc/results.rst`.
+The figures below come from three runs at commit c7a7d7b, which
+`doc/results.rst` records in full. The extracted columns are the whole run
+`signoff run signoff/tia.toml`, with the core extracted from its layout and the
+bias and feedback blocks as schematic with estimated wire loads. The schematic
+column is `make corners`, the same benches with the core as its schematic. The
+worst figure is taken over the five corners tt, ss_cold, ss_hot, ff_hot and
+ff_cold. Mismatch rows give the lower and upper bounds of 30 fixed-seed samples
+at tt. Rows after function are the project's own, from the design review.
 
-| Row | Bench | Limit | tt | Source |
-|---|---|---|---|---|
-| zt_l | small_l | 84 to 88 dBohm | 85.90 dBohm | schematic |
-| zt_h | small_h | 70 to 74 dBohm | 71.96 dBohm | schematic |
-| bw_l | small_l | at least 0.7 MHz | 0.922 MHz | schematic |
-| bw_h | small_h | at least 3.5 MHz | 4.62 MHz | schematic |
-| peak_l | small_l | at most 1 dB | 0 dB | schematic |
-| peak_h | small_h | at most 1 dB | 0 dB | schematic |
-| pm_diff_l | loop_l | at least 55 deg | 65.8 deg | schematic |
-| pm_diff_h | loop_h | at least 55 deg | 65.5 deg | schematic |
-| pm_cm_l | loop_l | at least 45 deg | 93.0 deg | schematic |
-| pm_cm_h | loop_h | at least 45 deg | 96.1 deg | schematic |
-| noise_l | noise_l | at most 4.0 pA/rtHz | 2.91 pA/rtHz | schematic |
-| noise_h | noise_h | at most 5.5 pA/rtHz | 4.59 pA/rtHz | schematic |
-| hd3_l | hd3_l | at most -55 dBc | -81.2 dBc | schematic |
-| startup_l | startup_l | at most 3 us | 0.51 us | schematic |
-| startup_h | startup_h | at most 3 us | 0.53 us | schematic |
-| bias_start | startup_l | at most 3 us | 0.018 us | schematic |
-| power | startup_l | at most 3.0 mW | 2.28 mW | schematic |
-| function_tt | function | at most 2 dB | 0.10 dB | schematic |
-| function | function | at most 2 dB | 0.10 dB | schematic |
-| offset_l (stretch) | offset_l | within 60 mV, 3 sigma | -34.8 / +33.2 mV | schematic, 30 samples |
-| model_agreement | model | at most 0.5 dB | not built | none |
-| im3_h (stretch) | model | at most -60 dBc | not built | none |
+| Row | Bench | Limit | tt, schematic core | tt, extracted core | Worst, extracted core |
+|---|---|---|---|---|---|
+| zt_l | small_l | 84 to 88 dBohm | 85.91 | 85.91 | 84.39 at ff_cold |
+| zt_h | small_h | 70 to 74 dBohm | 71.97 | 71.97 | 70.4 at ff_cold |
+| bw_l | small_l | at least 0.7 MHz | 0.9715 | 0.9698 | 0.7432 at ss_hot |
+| bw_h | small_h | at least 3.5 MHz | 4.844 | 4.838 | 3.66 at ss_hot |
+| peak_l | small_l | at most 1.0 dB | 0 | 0 | 0 at every corner |
+| peak_h | small_h | at most 1.0 dB | 0 | 0 | 0 at every corner |
+| pm_diff_l | loop_l | at least 55 deg | 71.81 | 67.89 | 62.44 at ff_hot |
+| pm_diff_h | loop_h | at least 55 deg | 71.68 | 67.81 | 62.42 at ff_hot |
+| pm_cm_l | loop_l | at least 45 deg | 90.75 | 87.16 | 72.71 at ss_cold |
+| pm_cm_h | loop_h | at least 45 deg | 95.17 | 92.14 | 77.99 at ss_cold |
+| noise_l | noise_l | at most 4.0 pA/rtHz | 2.72 | 2.719 | 3.048 at ss_hot |
+| noise_h | noise_h | at most 5.5 pA/rtHz | 4.366 | 4.364 | 4.793 at ff_hot |
+| hd3_l | hd3_l | at most -55 dBc | -77.6 | -77.6 | -65.5 at ff_hot |
+| startup_l | startup_l | at most 3.0 us | 0.5613 | 0.5767 | 0.9123 at ss_cold |
+| startup_h | startup_h | at most 3.0 us | 0.577 | 0.5918 | 0.8253 at ss_cold |
+| bias_start | startup_l | at most 3.0 us | 0.0175 | 0.01757 | 0.02871 at ss_hot |
+| power | startup_l | at most 3.0 mW | 2.748 | 2.747 | tt only |
+| function_tt | function | at most 2.0 dB | 0.09026 | 0.09023 | tt only |
+| function | function | at most 2.0 dB | 0.09026 | 0.09023 | 1.611 at ff_cold |
+| model_agreement | model | at most 0.5 dB | not built | not built | not built |
+| im3_h (stretch) | model | at most -60 dBc | not built | not built | not built |
+| offset_l (stretch) | offset_l | -60 to 60 mV | -28.52 / 25.36 | -27.26 / 28.1 | same, 30 samples at tt |
+| kick_vcm_l | loop_l | at most 1.0 us | 0.1404 | 0.1387 | 0.1603 at ss_hot |
+| kick_vcm_h | loop_h | at most 1.0 us | 0.1544 | 0.1529 | 0.1753 at ss_hot |
+| kick_idd_l | loop_l | at most 1.0 us | 0.04096 | 0.04185 | 0.1044 at ss_cold |
+| kick_idd_h | loop_h | at most 1.0 us | 0.0496 | 0.05065 | 0.06164 at ss_hot |
+| gain_margin_l | loop_l | at least 10 dB | 13.9 | 12.36 | 10.89 at ff_hot |
+| gain_margin_h | loop_h | at least 10 dB | 13.94 | 12.39 | 10.95 at ff_hot |
+| tail_vsd_ota | loop_l | at least 0.15 V | 0.4863 | 0.4863 | 0.2545 at ss_cold |
+| tail_vsd_cmfb | loop_l | at least 0.15 V | 0.5299 | 0.5299 | 0.288 at ss_cold |
+| tg_resistance | small_h | at most 100 ohm | 47.05 | 47.05 | 85.07 at ss_hot |
+| cm_static | small_l | 0.69 to 0.71 V | 0.7029 | 0.7029 | 0.7055 at ff_hot |
+| cm_mismatch_l | offset_l | 0.68 to 0.72 V | 0.6935 / 0.7117 | 0.6945 / 0.7122 | same, 30 samples at tt |
+| cmc_current | loop_l | 5 to 35 uA | 17.88 | 17.88 | 14.77 at ss_cold |
 
-The configuration also holds rows of the design review (kick settling, tail
-headroom, switch resistance, output common mode and CMFB current), listed with
-their figures in `doc/design_review.rst`.
+The drawn core alone is signed off by `signoff run signoff/tia_core.toml`
+(SIGNOFF PASS). Its own row pm_cm_core, the CMFB loop's phase margin with an
+ideal feedback network and fixture, read at least 79.4 degrees over the five
+corners (worst at ss_cold) on the extracted core in `make post`.
 
-## 4. Set-up
+`make crossings` ran every bench on the extracted core at the supply ends that
+no corner holds (ss at 1.9 V, ff at 1.7 V) and at slow transistors with low R
+and C at -40 C and fast ones with high R and C at 85 C. Every row held there,
+as recorded in `doc/results.rst`, with zt_l at 84.25 dBohm at the slow, low-RC,
+cold crossing as the smallest margin. The power row, which the specification
+states at tt alone, read 3.47 mW at ff_hot and 1.7 V and 3.17 mW at fast,
+high-RC and hot.
+
+## 4. Layout
+
+The core is drawn by `layout/tia_core.py`, one klayout.db script that writes
+`build/layout/tia_core.gds` and the picture below. The cell is 153.7 by
+136.9 um. The input pair is interdigitated ABBA in two-finger units with a
+dummy finger at each end. The stage-1 loads, their degeneration resistors and
+the Miller capacitors with their zero resistors are mirrored about the pair's
+axis. The two 100 kohm sense resistors of the CMFB are ten interleaved
+pieces each with a dummy at both ends. Every port is labelled on metal 2 in
+the top cell.
+
+![Layout of tia_core](doc/layout.png)
+
+`make layout` runs the DRC of the kit's KLayout deck and of Magic's full
+rules, which find no violation, and the LVS of Magic and netgen, which matches
+59 devices and 12 ports. The extraction is capacitance only. The planted fault
+`miller_via_missing` leaves out the via from one Miller capacitor's bottom
+plate to OUTN, and the LVS of `signoff/tia_core.toml` must catch it.
+
+## 5. Set-up
 
 The project needs these tools, which it does not install:
 
 - `signoff`, the sign-off command, which is required. Its last line is the
   verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
   that fails stands in `signoff/pending`.
-- ngspice 45 and the sky130A PDK under `$PDK_ROOT`.
-- Python 3.11 with pip, GNU make and git.
+- ngspice 45, Magic, netgen and the sky130A PDK under `$PDK_ROOT`.
+- Python 3.11 with pip, GNU make and git. The layout script needs the klayout
+  Python module, which `requirements.txt` installs. `PYTHON_EXE` names
+  another Python that has it.
 
-On a fresh machine these two commands do all the set-up. The first runs the main
-job, range L at tt, and installs the Python packages of `requirements.txt`. The
-second runs the tests.
+On a fresh machine these two commands do all the set-up. The first installs
+the Python packages of `requirements.txt`, draws the core and runs the main
+job, range L at tt. The second runs the tests.
 
 ```
 make typ RANGE=L
 .ci/run
 ```
 
-`.ci/run` installs the Python packages and calls `make test`, which runs pytest
-on the measurement package, then `signoff run` on each configuration in
-`signoff/`, and prints `signoff/pending`.
+`.ci/run` installs the Python packages and calls `make test`, which draws the
+core, runs pytest on the measurement package, then `signoff run` on each
+configuration in `signoff/`, and prints `signoff/pending`.
 
-## 5. Make targets
+## 6. Make targets
 
-The targets below run the benches, the corners and the tests.
+The targets below run the benches, the sweeps and the tests. The sweeps list
+each missed row and fail only on a crash or an unmeasured row, because
+`signoff sim` also judges the tt-only power row at every corner.
 
 | Target | Action |
 |---|---|
 | `make typ RANGE=L` | small_l, loop_l, noise_l, hd3_l and startup_l at tt |
 | `make typ RANGE=H` | small_h, loop_h, noise_h and startup_h at tt |
-| `make corners` | every bench at tt, ss_cold and ff_hot |
+| `make layout` | draws the core, then its DRC and LVS |
+| `make corners` | every bench at the five corners with the core as schematic |
+| `make post` | every bench at the five corners on the extracted core, and core_loop |
+| `make crossings` | every bench at the supply crossings and at passives against transistors |
 | `make mc` | offset_l over 30 fixed-seed mismatch samples |
-| `make test` | pytest, whole sign-off, pending list |
-| `make record` | whole sign-off, then `doc/results.rst` from its figures |
-| `make layout`, `post`, `model`, `datasheet` | not built yet, they say so and fail |
+| `make test` | pytest, whole sign-off of both configurations, pending list |
+| `make record` | whole sign-off, then `doc/results.rst` with the last crossings and corners |
+| `make model`, `datasheet` | not built yet, they say so and fail |
 
-## 6. Repository
+## 7. Repository
 
 The files are laid out as follows.
 
 | Path | Content |
 |---|---|
 | `circuit/` | one SPICE subcircuit a block |
-| `benches/` | ngspice decks, their shared fixture and the post-measurement scripts |
-| `tiameas/` | measurement package (loop gain, bandwidth, spectra, settling, noise) |
-| `tests/` | pytest of the measurement package, and the planted fault in `tests/faults/` |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `layout/` | drawing script of the core |
+| `benches/` | ngspice decks, their fixture, the post-measurement scripts, the expected supply currents and the crossing corners |
+| `tiameas/` | measurement package (loop gain and margins, bandwidth, spectra, settling, noise) |
+| `tests/` | pytest of the measurement package, and the planted faults in `tests/faults/` |
+| `signoff/` | sign-off configurations of the TIA and of the drawn core, the locked limits and the pending list |
 | `tools/` | generator of `doc/results.rst` |
-| `doc/` | design review, recorded results and notes on design failures |
+| `doc/` | design review, recorded results, the layout picture and notes on design failures |
 
-## 7. Open parts
+## 8. Open parts
 
-The Verilog-A model, the drawn core with its DRC, LVS and post-layout runs, the
-runs at the crossings of the specification's ranges, the datasheet and two of
-the three planted faults are not built yet. Each stands in `signoff/pending`.
+The Verilog-A model with its fit and the model_agreement row, the second
+circuit fault, which must move a figure of the model, and the datasheet are
+not built yet. Each stands in `signoff/pending`.
