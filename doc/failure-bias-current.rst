@@ -10,4 +10,5 @@ With a 5.6 kohm resistor the beta multiplier ran 16.4 uA a branch instead of
 resistor had been sized from a square-law estimate and came out too short.
 
 The resistor is now 40 um long, about 9 kohm, which sets 9.7 uA a branch at tt.
-The whole TIA draws 1.27 mA (2.28 mW) at tt.
+The whole TIA then drew 1.27 mA (2.28 mW) at tt, before the SMFFC change of
+``doc/failure-bandwidth-ss-hot.rst`` raised it.
