@@ -94,9 +94,11 @@ with the core extracted from its layout.
      - A gmf1 PMOS pair into the stage-2 outputs leaves triode at ff_hot.
      - The gmf1 LVT PMOS pair drains into NMOS diodes whose 1:1 mirrors feed
        the stage-2 outputs, so no PMOS sits between them and VDD.
-     - small_l prints the drain-source and saturation voltages of the gmf1
-       pair, tail and mirror. At ff_hot on the schematic they are 0.59 and
-       0.18 V, 0.70 and 0.15 V, 0.89 and 0.13 V.
+     - loop_l and loop_h print the drain-source voltages of the gmf1 tail,
+       pair and mirror output. At ff_hot they are 0.70, 0.59 and 0.89 V
+       (extracted), against saturation voltages of 0.15, 0.18 and 0.13 V
+       from a one-off operating-point print on the schematic, which is not a
+       project bench. The tail is lowest at ss_cold, 0.26 V.
    * - R9
      - medium
      - A CMFB that can only sink misses 20 mV when the output mirrors drift
