@@ -77,6 +77,17 @@ def injected_loop(folder, mode):
 # Phase margin
 # ---------------------------------------------------------------------------
 
+def _polar(freq, T):
+    """Checked axes, |T|, ln|T| and the phase of T in degrees, unwrapped
+    from the lowest frequency."""
+    freq = checks.scale(freq, "freq", positive=True)
+    T = checks.trace(T, freq.size, "T", kind=complex)
+    magnitude = np.abs(T)
+    if np.any(magnitude == 0):
+        raise MeasureError("|T| is zero at some frequency")
+    return freq, magnitude, np.log(magnitude), np.degrees(np.unwrap(np.angle(T)))
+
+
 def phase_margin(freq, T):
     """Worst phase margin over the unity-gain crossings of |T|.
 
@@ -85,17 +96,10 @@ def phase_margin(freq, T):
     interpolated in log f on log|T| and the phase alike. Returns
     (pm_deg, f_cross_hz) of the smallest margin.
     """
-    freq = checks.scale(freq, "freq", positive=True)
-    T = checks.trace(T, freq.size, "T", kind=complex)
-    magnitude = np.abs(T)
-    if np.any(magnitude == 0):
-        raise MeasureError("|T| is zero at some frequency")
-
-    level = np.log(magnitude)
+    freq, magnitude, level, phase = _polar(freq, T)
     if level[0] < 0:
         raise MeasureError(
             f"|T| = {magnitude[0]:.4g} below 1 at the lowest frequency {freq[0]:g} Hz")
-    phase = np.degrees(np.unwrap(np.angle(T)))
     above = level > 0
     edges = np.flatnonzero(above[:-1] != above[1:])
     if edges.size == 0:
@@ -123,14 +127,7 @@ def gain_margin(freq, T):
     as in phase_margin and both interpolated in log f. Returns
     (gm_db, f_cross_hz) of the smallest margin.
     """
-    freq = checks.scale(freq, "freq", positive=True)
-    T = checks.trace(T, freq.size, "T", kind=complex)
-    magnitude = np.abs(T)
-    if np.any(magnitude == 0):
-        raise MeasureError("|T| is zero at some frequency")
-
-    level = np.log(magnitude)
-    phase = np.degrees(np.unwrap(np.angle(T)))
+    freq, _, level, phase = _polar(freq, T)
     # distance above the nearest -180 + k*360 line below each sample
     turns = np.floor((phase + 180.0) / 360.0)
     edges = np.flatnonzero(turns[:-1] != turns[1:])
