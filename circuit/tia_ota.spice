@@ -39,7 +39,7 @@ xld1a x1a x1a sd1a VSS sky130_fd_pr__nfet_01v8 w=80 l=0.7 nf=16 ad=11.6 as=11.6 
 xld1b x1b x1b sd1b VSS sky130_fd_pr__nfet_01v8 w=80 l=0.7 nf=16 ad=11.6 as=11.6 pd=85 ps=85
 xlc1a x1a x1b sc1a VSS sky130_fd_pr__nfet_01v8 w=70 l=0.7 nf=14 ad=10.2 as=10.2 pd=74 ps=74 $ 14 units, cancels 7/8 of the diode conductance
 xlc1b x1b x1a sc1b VSS sky130_fd_pr__nfet_01v8 w=70 l=0.7 nf=14 ad=10.2 as=10.2 pd=74 ps=74
-xrd1a sd1a VSS VSS sky130_fd_pr__res_high_po w=1.41 l=5   $ 1.43 kohm
+xrd1a sd1a VSS VSS sky130_fd_pr__res_high_po w=1.41 l=5   $ 1.43 kohm, about 0.18 V of degeneration
 xrd1b sd1b VSS VSS sky130_fd_pr__res_high_po w=1.41 l=5
 xrc1a sc1a VSS VSS sky130_fd_pr__res_high_po w=1.41 l=5.9 $ scaled 16/14 from the diode's
 xrc1b sc1b VSS VSS sky130_fd_pr__res_high_po w=1.41 l=5.9
