@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import run_ngspice
+from conftest import case, copy_case, run_ngspice
 from tiameas import bench
 from tiameas.spice import MeasureError, parse_figures
 
@@ -132,17 +132,16 @@ def test_unknown_or_missing_corner_has_no_floor(signoff_env):
         bench.alive({"idd_ma": 1.3})
 
 
-@pytest.mark.parametrize("text, reason", [
-    ("", "alive_share"),
-    ("alive_share = 0.7\n", "idd_expected_ma"),
-    ("alive_share = 1.5\n[idd_expected_ma]\ntt = 1.2\n", "alive_share"),
-    ("alive_share = 0.7\n[idd_expected_ma]\ntt = -1.2\n", "above zero"),
-    ("alive_share = 0.7\n[idd_expected_ma]\ntt = \"1.2\"\n", "above zero"),
-    ("alive_share = 0.7\n[idd_expected_ma\ntt = 1.2\n", "cannot read"),
+@pytest.mark.parametrize("name, reason", [
+    ("empty", "alive_share"),
+    ("no_currents", "idd_expected_ma"),
+    ("share_above_one", "alive_share"),
+    ("negative_current", "above zero"),
+    ("current_as_text", "above zero"),
+    ("unclosed_table", "cannot read"),
 ])
-def test_garbled_supply_file_raises(case_dir, text, reason):
-    path = case_dir / "supply.toml"
-    path.write_text(text)
+def test_garbled_supply_file_raises(case_dir, name, reason):
+    path = copy_case(f"bench/supply/{name}.toml", case_dir, "supply.toml")
     with pytest.raises(MeasureError, match=reason):
         bench.idd_floor_ma("tt", path)
 
@@ -176,11 +175,7 @@ def test_alive_without_a_finite_current_raises(signoff_env):
 # ---------------------------------------------------------------------------
 
 def test_log_figures_reads_run_log(case_dir):
-    (case_dir / "run.log").write_text(
-        "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
-        "No. of Data Rows : 1\n"
-        "idd_ma = 1.2684333e+00\n"
-        "zt_low = 1.9843521e+04\n")
+    copy_case("bench/run_figures.log", case_dir, "run.log")
     figures = bench.log_figures(case_dir)
     assert figures == {"idd_ma": 1.2684333, "zt_low": 19843.521}
 
@@ -188,7 +183,7 @@ def test_log_figures_reads_run_log(case_dir):
 def test_missing_or_garbled_run_log_raises(case_dir):
     with pytest.raises(MeasureError, match="run.log"):
         bench.log_figures(case_dir)
-    (case_dir / "run.log").write_bytes(b"idd_ma = 1.2\n\xff\xfe\x81 garbage\n")
+    copy_case("bench/run_garbled.log", case_dir, "run.log")
     with pytest.raises(MeasureError, match="run.log"):
         bench.log_figures(case_dir)
 
@@ -196,17 +191,9 @@ def test_missing_or_garbled_run_log_raises(case_dir):
 def test_ngspice_supply_current_gates_by_corner(case_dir, signoff_env):
     idd_ma = 1.05 * 0.7 * expected("tt")[0]
     assert 0.7 * expected("ff_hot")[0] > idd_ma
-    deck = f"""* 1.8 V supply drawing 5% over the tt floor
-vsup vdd 0 dc 1.8
-rload vdd 0 {1.8 / idd_ma}k
-.control
-set num_threads=1
-op
-let idd_ma = -i(vsup) * 1e3
-print idd_ma
-.endc
-.end
-"""
+
+    # the load follows the tt current of benches/supply.toml
+    deck = case("bench/supply_load.sp").read_text().format(load_kohm=1.8 / idd_ma)
     (case_dir / "run.log").write_text(run_ngspice(case_dir, deck))
     figures = bench.log_figures(case_dir)
     assert figures["idd_ma"] == pytest.approx(idd_ma, rel=1e-6)

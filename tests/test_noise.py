@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from conftest import run_ngspice
+from conftest import case, run_ngspice
 from tiameas.noise import BOLTZMANN, contributions, input_noise, resistor_noise
 from tiameas.spice import MeasureError, parse_figures, require
 
@@ -63,24 +63,7 @@ def test_resistor_noise_bad_values_raise(rf, temp_c):
 
 # Laid out as ngspice 45 prints it with the sky130 models. A device total is
 # the root sum square of its parts, so 3-4-5 and 5-12-13 keep the sums exact.
-LISTING = """frequency = 5.0000000e+05
-inoise_spectrum = 2.9076887e-12
-onoise.m.xdut.xota.xin1a.msky130_fd_pr__nfet_01v8 = 5.0000000e-09
-onoise.m.xdut.xota.xin1a.msky130_fd_pr__nfet_01v8.1overf = 3.0000000e-09
-onoise.m.xdut.xota.xin1a.msky130_fd_pr__nfet_01v8.id = 4.0000000e-09
-onoise.m.xdut.xota.xin1a.msky130_fd_pr__nfet_01v8.rd = 0.0000000e+00
-onoise.m.xdut.xfb.xtgpp.msky130_fd_pr__pfet_01v8_lvt = 2.0000000e-09
-onoise.m.xdut.xfb.xtgpp.msky130_fd_pr__pfet_01v8_lvt.id = 2.0000000e-09
-onoise_r.xdut.xfb.xrfp.rbody = 1.2000000e-08
-onoise_r.xdut.xfb.xrfp.rbody_1overf = 0.0000000e+00
-onoise_r.xdut.xfb.xrfp.rbody_thermal = 1.2000000e-08
-onoise_r.xdut.xfb.xrfp.rhead = 5.0000000e-09
-onoise_r.xdut.xfb.xrfp.rhead_1overf = 0.0000000e+00
-onoise_r.xdut.xfb.xrfp.rhead_thermal = 5.0000000e-09
-onoise_rvcm = 1.0000000e-09
-onoise_rvcm_thermal = 1.0000000e-09
-onoise_spectrum = 1.4106736e-08
-"""
+LISTING = case("noise/contributions.txt").read_text()
 
 
 def test_parts_add_as_powers():
@@ -103,18 +86,17 @@ def test_listing_without_contributions_raises():
     with pytest.raises(MeasureError, match="no device contributions"):
         contributions("")
     with pytest.raises(MeasureError, match="no device contributions"):
-        contributions("frequency = 5.0000000e+05\n"
-                      "onoise_rvcm = 1.0000000e-09\n"
-                      "onoise_spectrum = 1.0000000e-09\n")
+        contributions(case("noise/no_devices.txt").read_text())
 
 
-@pytest.mark.parametrize("token, reason", [("1.2000000e-08x", "not a number"),
-                                           ("abc", "not a number"),
-                                           ("-1.2000000e-08", "not a noise density"),
-                                           ("nan", "not a noise density"),
-                                           ("inf", "not a noise density")])
-def test_garbled_contribution_raises(token, reason):
-    text = LISTING.replace("rbody = 1.2000000e-08", f"rbody = {token}")
+# Each holds the listing with one rbody density garbled
+@pytest.mark.parametrize("name, reason", [("rbody_trailing_letter", "not a number"),
+                                          ("rbody_word", "not a number"),
+                                          ("rbody_negative", "not a noise density"),
+                                          ("rbody_nan", "not a noise density"),
+                                          ("rbody_inf", "not a noise density")])
+def test_garbled_contribution_raises(name, reason):
+    text = case(f"noise/garbled/{name}.txt").read_text()
     assert text != LISTING
     with pytest.raises(MeasureError, match=reason):
         contributions(text)
@@ -128,33 +110,9 @@ def test_garbled_contribution_raises(token, reason):
 # sky130 subcircuits are, fed by noiseless transconductors. 1 V at vin gives
 # +0.5 A into p and -0.5 A into n, so v(out) is 20 kohm per ampere of
 # differential input.
-DIVIDER_DECK = """* two feedback resistors on a differential current
-vin in 0 dc 0 ac 1
-gp 0 p in 0 0.5
-gn n 0 in 0 0.5
-.subckt poly_res a b
-rbody a mid 15k
-rhead mid b 5k
-.ends
-xrfp p 0 poly_res
-xrfn n 0 poly_res
-eout out 0 p n 1
-.control
-set num_threads=1
-ac lin 1 500k 500k
-let zt = abs(v(out))
-print zt
-noise v(out) vin lin 1 500k 500k 1
-let vn_out = onoise_spectrum
-print vn_out
-print all > parts.txt
-.endc
-.end
-"""
-
-
 def test_ngspice_resistor_pair_gives_8kt_over_r(case_dir):
-    figures = parse_figures(run_ngspice(case_dir, DIVIDER_DECK))
+    deck = case("noise/resistor_pair.sp").read_text()
+    figures = parse_figures(run_ngspice(case_dir, deck))
     parts = nanovolts_squared(contributions((case_dir / "parts.txt").read_text()))
     four_kt_r = 4 * BOLTZMANN * KELVIN_27C * 20e3 * 1e18
 
@@ -172,30 +130,8 @@ def test_ngspice_resistor_pair_gives_8kt_over_r(case_dir):
 
 
 # BSIM4 inside a subcircuit of the sky130 name, loaded by a split resistor
-MOS_DECK = """* common-source stage with a bsim4 device
-vdd d 0 dc 1.8
-vin g 0 dc 0.9 ac 1
-.model nch nmos level=54 version=4.8
-.subckt sky130_fd_pr__nfet_01v8 d g s b
-msky130_fd_pr__nfet_01v8 d g s b nch w=2u l=0.5u
-.ends
-.subckt poly_res a b
-rbody a mid 4k
-rhead mid b 1k
-.ends
-xm1 out g 0 0 sky130_fd_pr__nfet_01v8
-xload d out poly_res
-.control
-set num_threads=1
-noise v(out) vin lin 1 500k 500k 1
-print all > parts.txt
-.endc
-.end
-"""
-
-
 def test_ngspice_bsim4_parts_are_not_counted_twice(case_dir):
-    run_ngspice(case_dir, MOS_DECK)
+    run_ngspice(case_dir, case("noise/bsim4_stage.sp").read_text())
     text = (case_dir / "parts.txt").read_text()
     listed = nanovolts(parse_figures(text))
     parts = nanovolts_squared(contributions(text))

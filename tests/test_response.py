@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from conftest import run_ngspice
+from conftest import case, run_ngspice
 from tiameas.response import bandwidth
 from tiameas.spice import MeasureError, read_wrdata
 
@@ -107,20 +107,7 @@ def test_peak_below_f_ref_does_not_count():
 # ---------------------------------------------------------------------------
 
 def test_ngspice_rc_bandwidth(case_dir):
-    deck = """* rc low-pass, pole at 1/(2 pi 1k 1n)
-v1 in 0 dc 0 ac 1
-r1 in out 1k
-c1 out 0 1n
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-ac dec 20 1k 1g
-wrdata ac.txt v(out)
-.endc
-.end
-"""
-    run_ngspice(case_dir, deck)
+    run_ngspice(case_dir, case("response/rc_lowpass.sp").read_text())
     data = read_wrdata(case_dir / "ac.txt")
     ref_db, bw_hz, peak_db = bandwidth(data["frequency"], data["v(out)"])
     pole = 1 / (2 * np.pi * 1e3 * 1e-9)

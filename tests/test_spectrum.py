@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from conftest import run_ngspice
+from conftest import case, run_ngspice
 from tiameas.spectrum import coherent, common_frequency, harmonic_dbc, im3_dbc
 from tiameas.spice import MeasureError, read_wrdata
 
@@ -101,22 +101,9 @@ def test_harmonic_order_must_be_two_or_more():
 
 
 def test_ngspice_polynomial_harmonics(case_dir):
+    # amplitude and coefficients of the deck
     amplitude, a2, a3 = 0.5, 0.02, 0.004
-    deck = f"""* polynomial on a 1 MHz sine
-v1 in 0 dc 0 sin(0 {amplitude} 1meg)
-b1 out 0 v = v(in) + {a2}*v(in)*v(in) + {a3}*v(in)*v(in)*v(in)
-r1 out 0 1k
-.options reltol=1e-6 vntol=1e-10
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 5n 10u 0 5n
-wrdata tran.txt v(out)
-.endc
-.end
-"""
-    run_ngspice(case_dir, deck)
+    run_ngspice(case_dir, case("spectrum/polynomial_1meg.sp").read_text())
     data = read_wrdata(case_dir / "tran.txt")
     t, v = data["time"], data["v(out)"]
     assert np.max(np.diff(t)) <= 5.01e-9
@@ -177,23 +164,9 @@ def test_im3_window_over_a_gcd_finer_than_the_difference():
 
 
 def test_ngspice_cubic_two_tone(case_dir):
+    # tone amplitudes and cubic coefficient of the deck
     a1, a2, a3 = 0.2, 0.1, 0.05
-    deck = f"""* cubic on two tones at 1.0 and 1.1 MHz
-v1 in mid dc 0 sin(0 {a1} 1meg)
-v2 mid 0 dc 0 sin(0 {a2} 1.1meg)
-b1 out 0 v = v(in) + {a3}*v(in)*v(in)*v(in)
-r1 out 0 1k
-.options reltol=1e-6 vntol=1e-10
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 4n 30u 0 4n
-wrdata tran.txt v(out)
-.endc
-.end
-"""
-    run_ngspice(case_dir, deck)
+    run_ngspice(case_dir, case("spectrum/cubic_two_tone.sp").read_text())
     data = read_wrdata(case_dir / "tran.txt")
     t, v = data["time"], data["v(out)"]
     tone1 = a1 + a3 * (0.75 * a1 ** 3 + 1.5 * a1 * a2 ** 2)

@@ -5,9 +5,10 @@
 import numpy as np
 import pytest
 
-from conftest import run_ngspice
+from conftest import case, copy_case, run_ngspice
 from tiameas.spice import MeasureError, parse_figures, read_wrdata, require
 
+# values of the rc decks in tests/cases/spice
 R_OHM = 1e3
 C_FARAD = 1e-9
 TAU = R_OHM * C_FARAD
@@ -18,31 +19,9 @@ DELAY = 1e-6
 # ngspice runs
 # ---------------------------------------------------------------------------
 
-def rc_deck(control):
-    return f"""* rc low-pass
-v1 in 0 dc 0 ac 1 pulse(0 1 {DELAY} 1n 1n 1 2)
-r1 in out {R_OHM}
-c1 out 0 {C_FARAD}
-.control
-set num_threads=1
-{control}
-.endc
-.end
-"""
-
-
-WRITE_BOTH = """set wr_singlescale
-set wr_vecnames
-ac dec 10 1k 100meg
-wrdata ac.txt v(out) v(in) db(v(out))
-tran 20n 8u
-wrdata tran.txt v(out) v(in) i(v1)
-"""
-
-
 @pytest.fixture
 def rc_files(case_dir):
-    run_ngspice(case_dir, rc_deck(WRITE_BOTH))
+    run_ngspice(case_dir, case("spice/rc_ac_tran.sp").read_text())
     return case_dir / "ac.txt", case_dir / "tran.txt"
 
 
@@ -87,13 +66,7 @@ def test_names_select_vectors_and_ignore_case(rc_files):
 
 
 def test_names_with_spaces_and_overlong_names(case_dir):
-    control = """set wr_singlescale
-set wr_vecnames
-ac dec 5 1k 1meg
-let averyveryverylongvectorname = v(out)
-wrdata ac.txt averyveryverylongvectorname v(out) * 2 mag(v(out)) v(out) - v(in)
-"""
-    run_ngspice(case_dir, rc_deck(control))
+    run_ngspice(case_dir, case("spice/rc_long_names.sp").read_text())
     data = read_wrdata(case_dir / "ac.txt")
     assert list(data) == ["frequency", "averyveryverylongvectorname",
                           "v(out) * 2", "mag(v(out))", "v(out) - v(in)"]
@@ -104,48 +77,26 @@ wrdata ac.txt averyveryverylongvectorname v(out) * 2 mag(v(out)) v(out) - v(in)
 
 
 def test_more_digits_keep_their_precision(case_dir):
-    control = """set wr_singlescale
-set wr_vecnames
-option numdgt=12
-ac dec 10 1k 10meg
-wrdata ac.txt v(out)
-"""
-    run_ngspice(case_dir, rc_deck(control))
+    run_ngspice(case_dir, case("spice/rc_numdgt.sp").read_text())
     data = read_wrdata(case_dir / "ac.txt")
     expected = 1 / (1 + 2j * np.pi * data["frequency"] * TAU)
     np.testing.assert_allclose(data["v(out)"], expected, rtol=1e-10)
 
 
 def test_file_without_singlescale_raises(case_dir):
-    control = """set wr_vecnames
-tran 20n 2u
-wrdata tran.txt v(out) v(in)
-"""
-    run_ngspice(case_dir, rc_deck(control))
+    run_ngspice(case_dir, case("spice/rc_no_singlescale.sp").read_text())
     with pytest.raises(MeasureError, match="wr_singlescale"):
         read_wrdata(case_dir / "tran.txt")
 
 
 def test_file_without_vecnames_raises(case_dir):
-    control = """set wr_singlescale
-tran 20n 2u
-wrdata tran.txt v(out) v(in)
-"""
-    run_ngspice(case_dir, rc_deck(control))
+    run_ngspice(case_dir, case("spice/rc_no_vecnames.sp").read_text())
     with pytest.raises(MeasureError, match="wr_vecnames"):
         read_wrdata(case_dir / "tran.txt")
 
 
 def test_figures_from_echo_print_and_meas(case_dir):
-    control = """tran 20n 8u
-meas tran t_half when v(out)=0.5 rise=1
-meas tran t_never when v(out)=5 rise=1
-meas tran t_rise trig v(out) val=0.1 rise=1 targ v(out) val=0.9 rise=1
-let settle_us = 4.6
-echo "settle_us_echo = $&settle_us"
-print settle_us
-"""
-    figures = parse_figures(run_ngspice(case_dir, rc_deck(control)))
+    figures = parse_figures(run_ngspice(case_dir, case("spice/rc_figures.sp").read_text()))
     assert require(figures, "t_half") == pytest.approx(DELAY + TAU * np.log(2), rel=2e-3)
     assert require(figures, "t_rise") == pytest.approx(TAU * np.log(9), rel=2e-3)
     assert require(figures, "settle_us_echo") == pytest.approx(4.6, abs=1e-9)
@@ -159,16 +110,7 @@ print settle_us
 # ---------------------------------------------------------------------------
 
 def test_figure_lines_and_their_traps():
-    text = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
-No. of Data Rows : 31
-gain_db = 86.25
-bw_mhz=1.15E+00
-t_rise              =  2.189876e-06 targ=  3.295872e-06 trig=  1.105995e-06
-v(out)[3] = 1.000000e+00,-6.283185e-06
-pm_deg = nan
-offset = -3.5e-3 V
-"""
-    figures = parse_figures(text)
+    figures = parse_figures(case("spice/figure_lines.log").read_text())
     assert figures["gain_db"] == 86.25
     assert figures["bw_mhz"] == 1.15
     assert figures["t_rise"] == 2.189876e-06
@@ -182,30 +124,20 @@ offset = -3.5e-3 V
 
 
 def test_repeated_figure_takes_the_later_value():
-    assert parse_figures("x = 1\nx = 2\n") == {"x": 2.0}
+    assert parse_figures(case("spice/figure_repeated.log").read_text()) == {"x": 2.0}
 
 
 # ---------------------------------------------------------------------------
 # Missing, empty, truncated and garbled files
 # ---------------------------------------------------------------------------
 
-GOOD = (" time            v(out)          v(in)          \n"
-        " 0.00000000e+00  0.00000000e+00  0.00000000e+00 \n"
-        " 1.00000000e-09  1.00000000e-03  1.00000000e+00 \n"
-        " 2.00000000e-09  2.00000000e-03  1.00000000e+00 \n")
-
-
-def write(case_dir, text, name="data.txt"):
-    path = case_dir / name
-    if isinstance(text, bytes):
-        path.write_bytes(text)
-    else:
-        path.write_text(text)
-    return path
+def wrdata_case(case_dir, name):
+    """A hand-made wrdata file of tests/cases/spice/wrdata in the run folder."""
+    return copy_case(f"spice/wrdata/{name}", case_dir, "data.txt")
 
 
 def test_handmade_good_file_reads(case_dir):
-    data = read_wrdata(write(case_dir, GOOD))
+    data = read_wrdata(wrdata_case(case_dir, "good.txt"))
     np.testing.assert_array_equal(data["time"], [0, 1e-9, 2e-9])
     np.testing.assert_array_equal(data["v(out)"], [0, 1e-3, 2e-3])
 
@@ -215,10 +147,11 @@ def test_missing_file_raises(case_dir):
         read_wrdata(case_dir / "absent.txt")
 
 
-@pytest.mark.parametrize("text", ["", "\n\n", "   \n"], ids=["empty", "newlines", "blanks"])
-def test_empty_file_raises(case_dir, text):
+@pytest.mark.parametrize("name", ["empty.txt", "newlines.txt", "blanks.txt"],
+                         ids=["empty", "newlines", "blanks"])
+def test_empty_file_raises(case_dir, name):
     with pytest.raises(MeasureError, match="empty"):
-        read_wrdata(write(case_dir, text))
+        read_wrdata(wrdata_case(case_dir, name))
 
 
 def test_truncated_real_file_raises(rc_files):
@@ -233,64 +166,53 @@ def test_truncated_real_file_raises(rc_files):
 
 
 def test_missing_columns_in_a_row_raise(case_dir):
-    lines = GOOD.splitlines(keepends=True)
-    lines[2] = " 1.00000000e-09  1.00000000e-03 \n"
     with pytest.raises(MeasureError, match="columns"):
-        read_wrdata(write(case_dir, "".join(lines)))
+        read_wrdata(wrdata_case(case_dir, "row_short.txt"))
 
 
-@pytest.mark.parametrize("header", [
-    " time            v(out)          \n",
-    " time            v(out)          v(in)           v(mid)          \n",
-], ids=["short", "long"])
-def test_header_not_fitting_the_columns_raises(case_dir, header):
-    text = header + GOOD.split("\n", 1)[1]
+@pytest.mark.parametrize("name", ["header_short.txt", "header_long.txt"], ids=["short", "long"])
+def test_header_not_fitting_the_columns_raises(case_dir, name):
     with pytest.raises(MeasureError, match="header"):
-        read_wrdata(write(case_dir, text))
+        read_wrdata(wrdata_case(case_dir, name))
 
 
 def test_header_only_or_one_row_raises(case_dir):
-    lines = GOOD.splitlines(keepends=True)
     with pytest.raises(MeasureError, match="0 data rows"):
-        read_wrdata(write(case_dir, lines[0]))
+        read_wrdata(wrdata_case(case_dir, "header_only.txt"))
     with pytest.raises(MeasureError, match="1 data rows"):
-        read_wrdata(write(case_dir, "".join(lines[:2])))
+        read_wrdata(wrdata_case(case_dir, "one_row.txt"))
 
 
-@pytest.mark.parametrize("token", ["1.0e-03x", "abc", "1,5", "1_0", "--1.0", "0x10"])
-def test_non_numeric_token_raises(case_dir, token):
-    text = GOOD.replace("2.00000000e-03", token)
+@pytest.mark.parametrize("name", ["trailing_letter", "word", "decimal_comma", "underscore",
+                                  "double_sign", "hexadecimal"])
+def test_non_numeric_token_raises(case_dir, name):
     with pytest.raises(MeasureError, match="non-numeric"):
-        read_wrdata(write(case_dir, text))
+        read_wrdata(wrdata_case(case_dir, f"token_{name}.txt"))
 
 
-@pytest.mark.parametrize("token", ["nan", "-nan", "inf", "-inf", "NaN"])
-def test_non_finite_value_raises(case_dir, token):
-    text = GOOD.replace("2.00000000e-03", token)
+@pytest.mark.parametrize("name", ["nan", "minus_nan", "inf", "minus_inf", "nan_mixed_case"])
+def test_non_finite_value_raises(case_dir, name):
     with pytest.raises(MeasureError, match="non-finite"):
-        read_wrdata(write(case_dir, text))
+        read_wrdata(wrdata_case(case_dir, f"value_{name}.txt"))
 
 
 def test_overflowing_value_raises(case_dir):
-    text = GOOD.replace("2.00000000e-03", "1.0e+999")
     with pytest.raises(MeasureError, match="range"):
-        read_wrdata(write(case_dir, text))
+        read_wrdata(wrdata_case(case_dir, "value_overflow.txt"))
 
 
 def test_garbled_bytes_raise(case_dir):
     with pytest.raises(MeasureError):
-        read_wrdata(write(case_dir, b"\x00\xff\xfe garbage \x81\n\x00\n"))
+        read_wrdata(wrdata_case(case_dir, "garbage.bin"))
     with pytest.raises(MeasureError):
-        read_wrdata(write(case_dir, GOOD.replace("v(out)", "\x00\x01").encode()[:60] + b"\n"))
+        read_wrdata(wrdata_case(case_dir, "header_control_bytes.bin"))
 
 
-@pytest.mark.parametrize("times", [("1.00000000e-09", "1.00000000e-09"),
-                                   ("3.00000000e-09", "2.00000000e-09")],
+@pytest.mark.parametrize("name", ["scale_repeated.txt", "scale_decreasing.txt"],
                          ids=["repeated", "decreasing"])
-def test_scale_not_strictly_increasing_raises(case_dir, times):
-    text = GOOD.replace("1.00000000e-09", times[0]).replace("2.00000000e-09", times[1])
+def test_scale_not_strictly_increasing_raises(case_dir, name):
     with pytest.raises(MeasureError, match="strictly increasing"):
-        read_wrdata(write(case_dir, text))
+        read_wrdata(wrdata_case(case_dir, name))
 
 
 def test_real_file_with_a_repeated_row_raises(rc_files):

@@ -1,0 +1,1 @@
+alive_share = 0.7

@@ -1,0 +1,3 @@
+alive_share = 1.5
+[idd_expected_ma]
+tt = 1.2

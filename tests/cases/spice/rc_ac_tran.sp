@@ -1,0 +1,15 @@
+* rc low-pass
+v1 in 0 dc 0 ac 1 pulse(0 1 1e-06 1n 1n 1 2)
+r1 in out 1000.0
+c1 out 0 1e-09
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 10 1k 100meg
+wrdata ac.txt v(out) v(in) db(v(out))
+tran 20n 8u
+wrdata tran.txt v(out) v(in) i(v1)
+
+.endc
+.end
