@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
+from conftest import record
 from tiameas.figures import (edge_settle, floored_settle, largest_excursion, startup_cm,
                              tone_transimpedance_db, worst_error, worst_settle)
 from tiameas.spice import MeasureError
@@ -152,7 +153,9 @@ def test_no_edges_or_nan_samples_raise():
 # Transimpedance of a tone
 # ---------------------------------------------------------------------------
 
-# 100 kHz, 20 uA peak, range L window ending at 40 us and range H at 80 us
+# 100 kHz, 20 uA peak, range L window ending at 40 us and range H at 80 us.
+# Both records hold the range L transimpedance up to END_L and the range H
+# one after it, on a common mode with a small third harmonic.
 F0 = 100e3
 IIN_PEAK = 20e-6
 PERIODS = 3
@@ -162,18 +165,15 @@ ZT_L_DB = 86.0
 ZT_H_DB = 72.0
 
 
-def two_range_output(t):
-    """Sine of the range L transimpedance up to END_L, of range H after it,
-    on a common mode with a small third harmonic."""
-    peak = IIN_PEAK * 10 ** (np.where(t <= END_L, ZT_L_DB, ZT_H_DB) / 20)
-    phase = 2 * np.pi * F0 * t + 0.4
-    return 0.9 + peak * (np.sin(phase) + 0.05 * np.sin(3 * phase))
+def tone(name="two_range_tone.txt"):
+    """Time and output of a two-range tone record."""
+    data = record(f"figures/{name}")
+    return data["time"], data["vout"]
 
 
 def test_each_window_gives_its_own_transimpedance():
-    t = uneven_time(END_H, 1 / F0 / 100)
+    t, vout = tone()
     assert not np.any(t == END_L)
-    vout = two_range_output(t)
     zt_l = tone_transimpedance_db(t, vout, F0, PERIODS, END_L, IIN_PEAK)
     zt_h = tone_transimpedance_db(t, vout, F0, PERIODS, END_H, IIN_PEAK)
     assert zt_l == pytest.approx(ZT_L_DB, abs=0.01)
@@ -181,15 +181,13 @@ def test_each_window_gives_its_own_transimpedance():
 
 
 def test_transimpedance_scales_with_the_input_peak():
-    t = uneven_time(END_H, 1 / F0 / 100, seed=3)
-    vout = two_range_output(t)
+    t, vout = tone("two_range_tone_other_steps.txt")
     zt_db = tone_transimpedance_db(t, vout, F0, PERIODS, END_H, 2 * IIN_PEAK)
     assert zt_db == pytest.approx(ZT_H_DB - 20 * np.log10(2), abs=0.01)
 
 
 def test_bad_tone_requests_raise():
-    t = uneven_time(END_H, 1 / F0 / 100)
-    vout = two_range_output(t)
+    t, vout = tone()
     with pytest.raises(MeasureError, match="after the record"):
         tone_transimpedance_db(t, vout, F0, PERIODS, END_H + 1e-6, IIN_PEAK)
     with pytest.raises(MeasureError, match="shorter"):

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from conftest import case, run_ngspice
+from conftest import case, record, run_ngspice
 from tiameas.response import bandwidth
 from tiameas.spice import MeasureError, read_wrdata
 
@@ -22,6 +22,12 @@ def second_order(freq, gain, f0, q):
     return gain / (s * s + s / q + 1)
 
 
+def response_record(name):
+    """Frequency and response of a generated record."""
+    data = record(f"response/{name}.txt")
+    return data["frequency"], data["H"]
+
+
 def exact_bandwidth(response, f_ref, high):
     """-3 dB frequency of an analytic response relative to |H(f_ref)|."""
     ref = abs(response(f_ref))
@@ -33,11 +39,13 @@ def exact_bandwidth(response, f_ref, high):
 # First and second order
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("pole", [1.234e6, 3.3e5, 47e6])
-def test_first_order_bandwidth(pole):
-    freq = np.logspace(3, 9, 121)
+@pytest.mark.parametrize("name, pole", [("first_order_1234k", 1.234e6),
+                                        ("first_order_330k", 3.3e5),
+                                        ("first_order_47meg", 47e6)])
+def test_first_order_bandwidth(name, pole):
+    freq, response = response_record(name)
     gain = 2.2e4
-    ref_db, bw_hz, peak_db = bandwidth(freq, first_order(freq, gain, pole))
+    ref_db, bw_hz, peak_db = bandwidth(freq, response)
     expected = pole * np.sqrt(1 + 2 * (F_REF / pole) ** 2)
     assert ref_db == pytest.approx(20 * np.log10(abs(first_order(F_REF, gain, pole))), abs=0.01)
     assert bw_hz == pytest.approx(expected, rel=0.01)
@@ -46,9 +54,8 @@ def test_first_order_bandwidth(pole):
 
 @pytest.mark.parametrize("q", [0.5, 0.707, 2.0, 5.0])
 def test_second_order_bandwidth_and_peaking(q):
-    freq = np.logspace(3, 10, 561)
+    freq, response = response_record(f"second_order_q{q:g}")
     f0 = 8e6
-    response = second_order(freq, 3.0, f0, q)
     ref_db, bw_hz, peak_db = bandwidth(freq, response)
 
     def exact(f):
@@ -66,27 +73,24 @@ def test_second_order_bandwidth_and_peaking(q):
 
 
 def test_reference_between_samples_is_interpolated():
-    freq = np.logspace(3, 9, 121)
+    freq, response = response_record("first_order_200k")
     assert np.min(abs(freq / 1.37e5 - 1)) > 0.02
-    response = first_order(freq, 10.0, 2e5)
     ref_db, bw_hz, _ = bandwidth(freq, response, f_ref=1.37e5)
     assert ref_db == pytest.approx(20 * np.log10(abs(first_order(1.37e5, 10.0, 2e5))), abs=0.01)
     assert bw_hz == pytest.approx(2e5 * np.sqrt(1 + 2 * (1.37e5 / 2e5) ** 2), rel=0.01)
 
 
 def test_reference_level_is_at_f_ref_not_at_the_lowest_frequency():
-    freq = np.logspace(2, 9, 141)
-    s = 1j * freq
-    high_pass_low_pass = (s / 1e3) / (1 + s / 1e3) / (1 + s / 5e6)
+    freq, high_pass_low_pass = response_record("high_pass_low_pass")
     ref_db, bw_hz, _ = bandwidth(freq, high_pass_low_pass, f_ref=1e5)
     assert ref_db == pytest.approx(20 * np.log10(abs(high_pass_low_pass[np.searchsorted(freq, 1e5)])), abs=0.01)
     assert bw_hz == pytest.approx(5e6, rel=0.01)
 
 
 def test_first_fall_counts_even_if_the_level_recovers():
-    freq = np.logspace(4, 9, 101)
-    level_db = np.interp(np.log10(freq), [4, 5, 6, 6.5, 7, 8, 9], [0, 0, -4, -1, 2, -10, -40])
-    ref_db, bw_hz, peak_db = bandwidth(freq, 10 ** (level_db / 20))
+    # 0 dB to 100 kHz, -4 dB at 1 MHz, back up to +2 dB at 10 MHz
+    freq, level = response_record("fall_then_recover")
+    ref_db, bw_hz, peak_db = bandwidth(freq, level)
     expected = 10 ** (5 + 3.0103 / 4)
     assert ref_db == pytest.approx(0.0, abs=1e-9)
     assert bw_hz == pytest.approx(expected, rel=0.001)
@@ -94,9 +98,9 @@ def test_first_fall_counts_even_if_the_level_recovers():
 
 
 def test_peak_below_f_ref_does_not_count():
-    freq = np.logspace(3, 8, 101)
-    level_db = np.interp(np.log10(freq), [3, 4, 5, 6, 7, 8], [0, 6, 0, -1, -20, -40])
-    ref_db, bw_hz, peak_db = bandwidth(freq, 10 ** (level_db / 20))
+    # +6 dB at 10 kHz, 0 dB at 100 kHz, -1 dB at 1 MHz and -20 dB at 10 MHz
+    freq, level = response_record("peak_below_ref")
+    ref_db, bw_hz, peak_db = bandwidth(freq, level)
     assert ref_db == pytest.approx(0.0, abs=1e-9)
     assert peak_db == 0.0
     assert bw_hz == pytest.approx(10 ** (6 + 2.0103 / 19), rel=0.001)
@@ -121,22 +125,21 @@ def test_ngspice_rc_bandwidth(case_dir):
 # ---------------------------------------------------------------------------
 
 def test_f_ref_outside_the_data_raises():
-    freq = np.logspace(6, 9, 31)
+    freq, response = response_record("first_order_100meg_from_1meg")
     with pytest.raises(MeasureError, match="outside"):
-        bandwidth(freq, first_order(freq, 1.0, 1e8))
+        bandwidth(freq, response)
     with pytest.raises(MeasureError, match="outside"):
-        bandwidth(freq, first_order(freq, 1.0, 1e8), f_ref=2e9)
+        bandwidth(freq, response, f_ref=2e9)
 
 
 def test_no_3db_fall_raises():
-    freq = np.logspace(3, 7, 41)
+    freq, response = response_record("first_order_10meg_to_10meg")
     with pytest.raises(MeasureError, match="never falls"):
-        bandwidth(freq, first_order(freq, 1.0, 1e7))
+        bandwidth(freq, response)
 
 
 def test_bad_inputs_raise():
-    freq = np.logspace(3, 9, 61)
-    response = first_order(freq, 1.0, 1e6)
+    freq, response = response_record("first_order_1meg")
     with pytest.raises(MeasureError, match="samples"):
         bandwidth(freq[1:], response)
     with pytest.raises(MeasureError, match="increasing"):

@@ -5,28 +5,25 @@
 import numpy as np
 import pytest
 
+from conftest import record
 from tiameas.settle import NotSettled, first_crossing, settle_time
 from tiameas.spice import MeasureError
 
+# Both records hold a first-order step of 0.1 V from 0.7 V at T0 with
+# a 200 ns time constant, on the same uneven time axis
 TAU = 200e-9
 T0 = 1e-6
 STEP = 0.1
+RISING = record("settle/step_rising.txt")
+FALLING = record("settle/step_falling.txt")
+T = RISING["time"]
 
 
-def uneven_time(stop, max_step, seed=5):
-    rng = np.random.default_rng(seed)
-    steps = rng.uniform(0.25, 1.0, int(2 * stop / max_step) + 10) * max_step
-    t = np.concatenate(([0.0], np.cumsum(steps)))
-    return np.union1d(t[t < stop], [T0, stop])
-
-
-T = uneven_time(4e-6, 2e-9)
-
-
-def step_response(t, sign=1.0):
-    """0.7 V before T0, then a first-order step of sign * STEP."""
-    rise = STEP * (1 - np.exp(-np.clip(t - T0, 0, None) / TAU))
-    return 0.7 + sign * rise
+def step_response(sign=1.0):
+    """Fresh copy of the rising or falling record."""
+    step = RISING if sign > 0 else FALLING
+    np.testing.assert_array_equal(step["time"], T)
+    return step["v"].copy()
 
 
 # ---------------------------------------------------------------------------
@@ -36,20 +33,20 @@ def step_response(t, sign=1.0):
 @pytest.mark.parametrize("sign", [1.0, -1.0], ids=["rising", "falling"])
 @pytest.mark.parametrize("tol", [1e-3, 10e-3])
 def test_first_order_settling_time(sign, tol):
-    v = step_response(T, sign)
+    v = step_response(sign)
     expected = TAU * np.log(STEP / tol)
     measured = settle_time(T, v, 0.7 + sign * STEP, tol, T0)
     assert measured * 1e9 == pytest.approx(expected * 1e9, abs=0.5)
 
 
 def test_target_on_the_wrong_side_does_not_settle():
-    v = step_response(T, 1.0)
+    v = step_response(1.0)
     with pytest.raises(NotSettled):
         settle_time(T, v, 0.7 - STEP, 1e-3, T0)
 
 
 def test_gate_holds_settling_until_it_is_true():
-    v = step_response(T, 1.0)
+    v = step_response(1.0)
     alive_from = 2.5e-6
     measured = settle_time(T, v, 0.8, 1e-3, T0, ok=T >= alive_from)
     first = T[np.searchsorted(T, alive_from)]
@@ -57,7 +54,7 @@ def test_gate_holds_settling_until_it_is_true():
 
 
 def test_gate_false_at_the_end_is_not_settled():
-    v = step_response(T, 1.0)
+    v = step_response(1.0)
     with pytest.raises(NotSettled):
         settle_time(T, v, 0.8, 1e-3, T0, ok=T < 3.9e-6)
 
@@ -68,14 +65,14 @@ def test_settled_before_t0_counts_as_zero():
 
 
 def test_hold_longer_than_the_rest_of_the_record_raises():
-    v = step_response(T, 1.0)
+    v = step_response(1.0)
     with pytest.raises(MeasureError):
         settle_time(T, v, 0.8, 1e-3, T0, hold=3e-6)
 
 
 @pytest.mark.parametrize("case", ["nan", "t0_outside", "zero_tol", "short_ok", "unsorted"])
 def test_garbled_input_raises_a_plain_measure_error(case):
-    t, v, tol, t0, ok = T.copy(), step_response(T), 1e-3, T0, None
+    t, v, tol, t0, ok = T.copy(), step_response(), 1e-3, T0, None
     if case == "nan":
         v[10] = np.nan
     elif case == "t0_outside":
@@ -98,18 +95,18 @@ def test_garbled_input_raises_a_plain_measure_error(case):
 def test_rising_and_falling_crossings_of_a_known_step():
     level = 0.75
     expected = T0 + TAU * np.log(STEP / (0.8 - level))
-    rising = first_crossing(T, step_response(T, 1.0), level, 0.0, rising=True)
+    rising = first_crossing(T, step_response(1.0), level, 0.0, rising=True)
     assert rising * 1e9 == pytest.approx(expected * 1e9, abs=0.5)
 
-    falling = first_crossing(T, step_response(T, -1.0), 0.65, 0.0, rising=False)
+    falling = first_crossing(T, step_response(-1.0), 0.65, 0.0, rising=False)
     assert falling * 1e9 == pytest.approx(expected * 1e9, abs=0.5)
 
 
 def test_crossing_in_the_other_direction_is_not_found():
     with pytest.raises(MeasureError):
-        first_crossing(T, step_response(T, 1.0), 0.75, 0.0, rising=False)
+        first_crossing(T, step_response(1.0), 0.75, 0.0, rising=False)
 
 
 def test_level_passed_before_t0_is_not_a_crossing():
     with pytest.raises(MeasureError):
-        first_crossing(T, step_response(T, 1.0), 0.75, 3e-6, rising=True)
+        first_crossing(T, step_response(1.0), 0.75, 3e-6, rising=True)

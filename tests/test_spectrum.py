@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from conftest import case, run_ngspice
+from conftest import case, record, run_ngspice
 from tiameas.spectrum import coherent, common_frequency, harmonic_dbc, im3_dbc
 from tiameas.spice import MeasureError, read_wrdata
 
@@ -93,8 +93,8 @@ def test_harmonics_of_known_amplitude(hd2_db, hd3_db):
 
 
 def test_harmonic_order_must_be_two_or_more():
-    t = uneven_time(3 / F0, 1 / F0 / 200)
-    v = np.sin(2 * np.pi * F0 * t)
+    sine = record("spectrum/sine_3_periods.txt")
+    t, v = sine["time"], sine["v"]
     for n in (1, 0, 2.5):
         with pytest.raises(MeasureError, match="harmonic"):
             harmonic_dbc(t, v, F0, n, 2)
