@@ -195,7 +195,7 @@ def gain_margin_loops():
 
     freq = np.logspace(3, 7, 200)
     write_record("gm_single_pole.txt",
-                 "gain 100 with a pole at 100 kHz / 2 pi, 200 points 1 kHz to 10 MHz",
+                 "gain 100 with a pole at 1e5 / 2 pi Hz, 200 points 1 kHz to 10 MHz",
                  {"frequency": freq, "loop": 100.0 / (1 + 2j * np.pi * freq / 1e5)})
 
 
