@@ -188,8 +188,8 @@ The files are laid out as follows.
 | `circuit/` | one SPICE subcircuit a block |
 | `layout/` | drawing script of the core |
 | `benches/` | ngspice decks, their fixture, the post-measurement scripts, the expected supply currents and the crossing corners |
-| `tiameas/` | measurement package (loop gain and margins, bandwidth, spectra, settling, noise) |
-| `tests/` | pytest of the measurement package, and the planted faults in `tests/faults/` |
+| `tiameas/` | measurement package (loop gain and margins, bandwidth, spectra, settling, noise, parameter fits of the model) |
+| `tests/` | pytest of the measurement package, the planted faults in `tests/faults/` and the generated synthetic records in `tests/cases/` |
 | `signoff/` | sign-off configurations of the TIA and of the drawn core, the locked limits and the pending list |
 | `tools/` | generator of `doc/results.rst` |
 | `doc/` | design review, recorded results, the layout picture and notes on design failures |
