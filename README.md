@@ -188,7 +188,7 @@ The files are laid out as follows.
 | `circuit/` | one SPICE subcircuit a block |
 | `layout/` | drawing script of the core |
 | `benches/` | ngspice decks, their fixture, the post-measurement scripts, the expected supply currents and the crossing corners |
-| `tiameas/` | measurement package (loop gain and margins, bandwidth, spectra, settling, noise) |
+| `tiameas/` | measurement package (loop gain and margins, bandwidth, spectra, settling, noise, parameter fits of the model) |
 | `tests/` | pytest of the measurement package, its inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations of the TIA and of the drawn core, the locked limits and the pending list |
 | `tools/` | generator of `doc/results.rst` |
