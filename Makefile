@@ -29,6 +29,7 @@ endif
 
 DEPS_STAMP := build/deps.stamp
 CORE_GDS   := build/layout/tia_core.gds
+MODEL_OSDI := build/model/tia.osdi
 
 .PHONY: all deps typ corners crossings post mc test signoff record layout model datasheet clean
 
@@ -92,6 +93,15 @@ crossings: deps $(CORE_GDS)
 	  $(call sweep_run,crossings,$$corner,$$corner,,benches/crossings.toml) \
 	done; exit $$status
 
+# Verilog-A model, compiled for use in other decks, then fitted and
+# compared with the transistors at tt
+model: deps $(CORE_GDS) $(MODEL_OSDI)
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+
+$(MODEL_OSDI): model/tia.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
 mc: deps $(CORE_GDS)
 	$(SIGNOFF) sim $(CONFIG) offset_l --corner tt
 
@@ -132,7 +142,7 @@ $(CORE_GDS): layout/tia_core.py
 # Parts not built yet
 # ---------------------------------------------------------------------------
 
-model datasheet:
+datasheet:
 	@echo "make $@: not built yet, see signoff/pending"
 	@exit 1
 

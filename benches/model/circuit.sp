@@ -1,0 +1,43 @@
+model_circuit    transimpedance of the transistor TIA in both ranges
+* ---------------------------------------------------------------------------
+* circuit.sp    ac transimpedance of the transistors beside the model
+* ---------------------------------------------------------------------------
+
+.include header.spice
+.include cells.spice
+.include $ROOT/circuit/tia.spice
+.include $ROOT/benches/fixture.spice
+
+vsup vdd 0 {vdd}
+ven  en_drive  0 {vdd}
+vrng rng_drive 0 0
+
+* iin_p - iin_n = 1 A
+iinp vref inp dc 0 ac 0.5 0
+iinn vref inn dc 0 ac 0.5 180
+
+xdut vdd 0 inp inn outp outn vcm en rng tia
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+
+op
+let idd_ma = -i(vsup) * 1e3
+print idd_ma
+let vdd_v = v(vdd)
+set vdd_s = $&vdd_v
+
+ac dec 40 1k 100Meg
+let zt = v(outp) - v(outn)
+wrdata circuit_l.dat zt
+
+alter vrng dc = $vdd_s
+ac dec 40 1k 100Meg
+let zt = v(outp) - v(outn)
+wrdata circuit_h.dat zt
+.endc
+
+.end

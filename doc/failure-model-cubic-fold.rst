@@ -1,0 +1,16 @@
+.. ---------------------------------------------------------------------------
+.. failure-model-cubic-fold.rst    model transient stalled at ff_hot
+.. ---------------------------------------------------------------------------
+
+Model transient stalled at ff_hot
+=================================
+
+At ff_hot the fitted cubic is a3 = 0.56 /V^2. The HD3 sweep of the model at
+1.25 and 1.5 Vpp stopped with "timestep too small", because x - a3 x^3 turns
+over at x = 0.77 V, and past that point the loop has no solution.
+
+The cubic's argument is now limited smoothly beyond 1.5 times the fitted
+sweep (the parameter xlim), and never beyond the point where the slope of
+x - a3 x^3 falls to a quarter. At the ends of the fitted sweep the cubic term
+loses at most 4 %, which moves the transfer by under 0.1 %, and the HD3 sweep
+runs to 1.5 Vpp at every corner.
