@@ -9,9 +9,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tiameas import bench, require
-from tiameas.noise import contributions, input_noise, resistor_noise
-from tiameas.spice import MeasureError
+from tiameas import bench, read_wrdata, require
+from tiameas.noise import contributions, input_density, input_noise, resistor_noise
+from tiameas.spice import MeasureError, write_wrdata
 
 SHOWN = 6
 FEEDBACK = re.compile(r"\.xfb\.x(rf|rh|tg)")
@@ -46,6 +46,14 @@ def measure(folder):
         raise MeasureError(
             f"feedback noise {rf_a:.3g} A/rtHz against {expected_a:.3g} from 8kT/Rf")
     bench.emit("in_pa", in_a * 1e12)
+
+    # density curve of the sweep, in A/rtHz
+    out = read_wrdata(folder / "noise_out.dat", ["onoise_spectrum"])
+    ac = read_wrdata(folder / "noise_zt.dat", ["zt"])
+    density = input_density(out["frequency"], out["onoise_spectrum"],
+                            ac["frequency"], ac["zt"])
+    write_wrdata(folder / "noise_density.dat",
+                 {"frequency": out["frequency"], "in_density": density})
 
 
 bench.main(measure)

@@ -4,10 +4,12 @@
 
 import math
 
+import numpy as np
 import pytest
 
 from conftest import run_ngspice
-from tiameas.noise import BOLTZMANN, contributions, input_noise, resistor_noise
+from tiameas.noise import (BOLTZMANN, contributions, input_density, input_noise,
+                           resistor_noise)
 from tiameas.spice import MeasureError, parse_figures, require
 
 KELVIN_27C = 300.15
@@ -37,6 +39,35 @@ def test_input_noise_is_output_density_over_transimpedance():
 def test_input_noise_bad_values_raise(vn_out, zt):
     with pytest.raises(MeasureError):
         input_noise(vn_out, zt)
+
+
+# 2 kohm at 1 kHz, 20 kohm at 10 kHz and a 3-4-5 complex 50 kohm at 100 kHz
+SWEEP_FREQ = np.array([1e3, 1e4, 1e5])
+SWEEP_ZT = np.array([2e3 + 0j, 0 - 2e4j, 3e4 + 4e4j])
+SWEEP_VN = np.array([2e-8, 4e-8, 5e-8])
+
+
+def test_input_density_divides_each_point_by_the_magnitude_of_zt():
+    density = input_density(SWEEP_FREQ, SWEEP_VN, SWEEP_FREQ * (1 + 1e-12), SWEEP_ZT)
+    np.testing.assert_allclose(density * 1e12, [10.0, 2.0, 1.0], rtol=1e-12)
+
+
+def test_input_density_needs_the_same_frequencies():
+    with pytest.raises(MeasureError, match="differ in frequency"):
+        input_density(SWEEP_FREQ, SWEEP_VN, SWEEP_FREQ * 1.001, SWEEP_ZT)
+    with pytest.raises(MeasureError, match="differ in frequency"):
+        input_density(SWEEP_FREQ, SWEEP_VN, SWEEP_FREQ[:2], SWEEP_ZT[:2])
+    with pytest.raises(MeasureError, match="not strictly increasing"):
+        input_density(SWEEP_FREQ[::-1], SWEEP_VN, SWEEP_FREQ, SWEEP_ZT)
+
+
+@pytest.mark.parametrize("vn, zt", [([2e-8, math.nan, 5e-8], SWEEP_ZT),
+                                    ([2e-8, 0.0, 5e-8], SWEEP_ZT),
+                                    (SWEEP_VN, [2e3, 0, 5e4]),
+                                    (SWEEP_VN[:2], SWEEP_ZT)])
+def test_input_density_bad_points_raise(vn, zt):
+    with pytest.raises(MeasureError):
+        input_density(SWEEP_FREQ, vn, SWEEP_FREQ, zt)
 
 
 # ---------------------------------------------------------------------------

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from conftest import run_ngspice
-from tiameas.spice import MeasureError, parse_figures, read_wrdata, require
+from tiameas.spice import MeasureError, parse_figures, read_wrdata, require, write_wrdata
 
 R_OHM = 1e3
 C_FARAD = 1e-9
@@ -300,3 +300,25 @@ def test_real_file_with_a_repeated_row_raises(rc_files):
     path.write_text("".join(lines))
     with pytest.raises(MeasureError, match="strictly increasing"):
         read_wrdata(path)
+
+
+# ---------------------------------------------------------------------------
+# Written tables
+# ---------------------------------------------------------------------------
+
+def test_written_table_reads_back(case_dir):
+    freq = np.array([1e3, 1.2589254117941673e3, 1e7])
+    density = np.array([2.1663350771e-11, 1.9649e-11, 3.1e-12])
+    write_wrdata(case_dir / "t.dat", {"frequency": freq, "in_density": density})
+    data = read_wrdata(case_dir / "t.dat")
+    assert list(data) == ["frequency", "in_density"]
+    np.testing.assert_allclose(data["frequency"], freq, rtol=1e-12)
+    np.testing.assert_allclose(data["in_density"], density, rtol=1e-12)
+
+
+@pytest.mark.parametrize("values", [[1.0, np.nan], [1.0, np.inf], [1.0]])
+def test_writing_a_bad_table_raises(case_dir, values):
+    with pytest.raises(MeasureError):
+        write_wrdata(case_dir / "t.dat", {"frequency": np.arange(1, len(values) + 1),
+                                          "v": values})
+    assert not (case_dir / "t.dat").exists()

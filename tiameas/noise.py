@@ -5,6 +5,9 @@
 import math
 import re
 
+import numpy as np
+
+from tiameas import checks
 from tiameas.spice import MeasureError
 
 BOLTZMANN = 1.380649e-23
@@ -22,6 +25,18 @@ def input_noise(vn_out, zt):
     if vn_out <= 0 or zt <= 0:
         raise MeasureError("output noise and transimpedance must be above zero")
     return vn_out / zt
+
+
+def input_density(freq, vn_out, freq_ac, zt):
+    """Input-referred density at every point of a .noise sweep, each the
+    output density over |zt| from an ac sweep at the same frequencies."""
+    freq = checks.scale(freq, "noise frequency", positive=True)
+    freq_ac = checks.scale(freq_ac, "ac frequency", positive=True)
+    if freq_ac.shape != freq.shape or not np.allclose(freq_ac, freq, rtol=1e-9, atol=0):
+        raise MeasureError("the noise and ac sweeps differ in frequency")
+    vn_out = checks.trace(vn_out, freq.size, "output density")
+    zt = checks.trace(zt, freq.size, "transimpedance", kind=complex)
+    return np.array([input_noise(float(vn), float(abs(z))) for vn, z in zip(vn_out, zt)])
 
 
 def contributions(text):

@@ -201,6 +201,18 @@ def read_wrdata(path, names=None):
     return chosen
 
 
+def write_wrdata(path, columns):
+    """Real columns in the layout that read_wrdata takes, the scale first:
+    one header line of names, then one row a sample."""
+    names = list(columns)
+    table = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
+    if table.shape[0] < 2 or not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: need at least 2 finite rows to write")
+    lines = ["".join(f" {name:<19s}" for name in names)]
+    lines += ["".join(f" {value:.12e}" for value in row) for row in table]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 # ---------------------------------------------------------------------------
 # Printed figures
 # ---------------------------------------------------------------------------
