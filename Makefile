@@ -129,10 +129,21 @@ $(CORE_GDS): layout/tia_core.py
 	$(PYTHON_EXE) layout/tia_core.py $@
 
 # ---------------------------------------------------------------------------
+# Datasheet from one whole run of each configuration
+# ---------------------------------------------------------------------------
+
+# A FAIL verdict (exit 1) still leaves a whole run, whose misses the
+# datasheet lists. Any other failure stops the target.
+datasheet: deps $(CORE_GDS)
+	$(SIGNOFF) run $(CONFIG) $(JOBS) || [ $$? -eq 1 ]
+	$(SIGNOFF) run signoff/tia_core.toml $(JOBS) || [ $$? -eq 1 ]
+	$(PYTHON) tools/datasheet.py
+
+# ---------------------------------------------------------------------------
 # Parts not built yet
 # ---------------------------------------------------------------------------
 
-model datasheet:
+model:
 	@echo "make $@: not built yet, see signoff/pending"
 	@exit 1
 

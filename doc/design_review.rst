@@ -245,8 +245,10 @@ in ``doc/results.rst``, with the core extracted from its layout.
      - The OTA's differential DC gain of about 60 dB is low for three stages
        and costs about 1% of transimpedance.
      - To be reported in the datasheet with the GBW and the gain margin.
-     - Not covered yet. It needs the open-loop fit of the model, which is
-       not built.
+     - Section 8 of the datasheet gives the fitted gain, GBW, poles and zero
+       with the gain margin at every corner. ``tools/datasheet.py`` reads
+       them from the model bench, which is not built, so the datasheet is
+       not generated yet.
    * - C8
      - low
      - The words called stage 2 a common-source stage, but the netlist has a

@@ -210,6 +210,14 @@ def test_handmade_good_file_reads(case_dir):
     np.testing.assert_array_equal(data["v(out)"], [0, 1e-3, 2e-3])
 
 
+def test_notes_above_the_header_are_skipped(case_dir):
+    data = read_wrdata(write(case_dir, "# written by a test case\n#\n" + GOOD))
+    np.testing.assert_array_equal(data["v(out)"], [0, 1e-3, 2e-3])
+    lines = GOOD.splitlines(keepends=True)
+    with pytest.raises(MeasureError, match="columns"):
+        read_wrdata(write(case_dir, "".join(lines[:2] + ["# note\n"] + lines[2:])))
+
+
 def test_missing_file_raises(case_dir):
     with pytest.raises(MeasureError, match="cannot read"):
         read_wrdata(case_dir / "absent.txt")

@@ -159,7 +159,7 @@ def read_wrdata(path, names=None):
     Two neighbouring columns of the same name are the real and imaginary
     part of one vector. With names given, only the scale and those
     vectors are returned, keyed as asked; lookup ignores case as ngspice
-    does.
+    does. Lines starting with '#' above the header are skipped.
     """
     path = Path(path)
     try:
@@ -173,6 +173,9 @@ def read_wrdata(path, names=None):
 
     lines = [(number, line) for number, line in
              enumerate(text.splitlines(), start=1) if line.strip()]
+    # notes above the header, as a generated test case carries them
+    while lines and lines[0][1].lstrip().startswith("#"):
+        lines.pop(0)
     if not lines:
         raise MeasureError(f"{path}: empty file")
     header = lines[0][1]

@@ -177,7 +177,8 @@ each missed row and fail only on a crash or an unmeasured row, because
 | `make mc` | offset_l over 30 fixed-seed mismatch samples |
 | `make test` | pytest, whole sign-off of both configurations, pending list |
 | `make record` | whole sign-off, then `doc/results.rst` with the last crossings and corners |
-| `make model`, `datasheet` | not built yet, they say so and fail |
+| `make datasheet` | whole sign-off of both configurations, then `doc/datasheet.md` and its plots |
+| `make model` | not built yet, it says so and fails |
 
 ## 7. Repository
 
@@ -189,13 +190,16 @@ The files are laid out as follows.
 | `layout/` | drawing script of the core |
 | `benches/` | ngspice decks, their fixture, the post-measurement scripts, the expected supply currents and the crossing corners |
 | `tiameas/` | measurement package (loop gain and margins, bandwidth, spectra, settling, noise) |
-| `tests/` | pytest of the measurement package, and the planted faults in `tests/faults/` |
+| `tests/` | pytest of the measurement package and of the datasheet generator, its synthetic run in `tests/cases/datasheet/`, and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations of the TIA and of the drawn core, the locked limits and the pending list |
-| `tools/` | generator of `doc/results.rst` |
+| `tools/` | generators of `doc/results.rst` and of `doc/datasheet.md`, with the datasheet's template |
 | `doc/` | design review, recorded results, the layout picture and notes on design failures |
 
 ## 8. Open parts
 
-The Verilog-A model with its fit and the model_agreement row, the second
-circuit fault, which must move a figure of the model, and the datasheet are
-not built yet. Each stands in `signoff/pending`.
+The Verilog-A model with its fit and the model_agreement row, and the second
+circuit fault, which must move a figure of the model, are not built yet. The
+datasheet generator `tools/datasheet.py` is in place, but it needs the model
+bench's figures and data files and `model/accuracy.toml`, so it fails until
+the model lands and `doc/datasheet.md` is not generated yet. Each of these
+stands in `signoff/pending`.
