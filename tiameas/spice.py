@@ -159,7 +159,7 @@ def read_wrdata(path, names=None):
     Two neighbouring columns of the same name are the real and imaginary
     part of one vector. With names given, only the scale and those
     vectors are returned, keyed as asked; lookup ignores case as ngspice
-    does.
+    does. Lines starting with '#' above the header are skipped.
     """
     path = Path(path)
     try:
@@ -173,6 +173,9 @@ def read_wrdata(path, names=None):
 
     lines = [(number, line) for number, line in
              enumerate(text.splitlines(), start=1) if line.strip()]
+    # notes above the header, as a generated test case carries them
+    while lines and lines[0][1].lstrip().startswith("#"):
+        lines.pop(0)
     if not lines:
         raise MeasureError(f"{path}: empty file")
     header = lines[0][1]
@@ -199,6 +202,18 @@ def read_wrdata(path, names=None):
     for name in names:
         chosen[name] = _lookup(vectors, name, f"{path}: vector")
     return chosen
+
+
+def write_wrdata(path, columns):
+    """Real columns in the layout that read_wrdata takes, the scale first:
+    one header line of names, then one row a sample."""
+    names = list(columns)
+    table = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
+    if table.shape[0] < 2 or not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: need at least 2 finite rows to write")
+    lines = ["".join(f" {name:<19s}" for name in names)]
+    lines += ["".join(f" {value:.12e}" for value in row) for row in table]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 # ---------------------------------------------------------------------------
