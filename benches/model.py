@@ -27,13 +27,15 @@ TOP = ROOT / "circuit" / "tia.spice"
 
 NGSPICE_MINUTES = 10
 
-# fit bands
-OPEN_LOOP_BAND = (10.0, 2e8)
-COMMON_BAND    = (10.0, 5e7)
-SHELF_BAND     = (10.0, 2e7)
-INPUT_C_BAND   = (1e6, 1e8)
-NOISE_BAND     = (1e4, 1e7)
-NETWORK_BAND   = (1e3, 1e7)
+# Fit bands. The common-mode output impedance turns capacitive above the
+# CMFB's bandwidth, so its shelf stops at 10 MHz.
+OPEN_LOOP_BAND    = (10.0, 2e8)
+COMMON_BAND       = (10.0, 5e7)
+SHELF_BAND        = (10.0, 2e7)
+COMMON_SHELF_BAND = (10.0, 1e7)
+INPUT_C_BAND      = (1e6, 1e8)
+NOISE_BAND        = (1e4, 1e7)
+NETWORK_BAND      = (1e3, 1e7)
 
 # comparison and records; the amplitudes are those of tia_hd3.sp
 COMPARE_FROM   = 10e3
@@ -163,7 +165,7 @@ def fit_blocks(folder):
     params.update(ro=shelf.r0, ro_fz=shelf.zero_hz, ro_fp=shelf.pole_hz)
 
     zcm = read_wrdata(folder / "ota_zcm.dat", ["voc"])
-    shelf = fit_shelf(*band(zcm["frequency"], zcm["voc"], SHELF_BAND))
+    shelf = fit_shelf(*band(zcm["frequency"], zcm["voc"], COMMON_SHELF_BAND))
     params.update(rc=shelf.r0, rc_fz=shelf.zero_hz, rc_fp=shelf.pole_hz)
 
     vcm = read_wrdata(folder / "ota_vcm.dat", ["voc"])

@@ -135,14 +135,44 @@ rules, which find no violation, and the LVS of Magic and netgen, which matches
 `miller_via_missing` leaves out the via from one Miller capacitor's bottom
 plate to OUTN, and the LVS of `signoff/tia_core.toml` must catch it.
 
-## 5. Set-up
+## 5. Behavioural model
+
+`model/tia.va` is a Verilog-A model of the whole TIA with the pins of `tia`,
+compiled by OpenVAF. It holds the OTA's differential open-circuit gain as a
+DC gain, three real poles and one zero, its output impedance as a
+first-order shelf, the common-mode path from VCM to the outputs with its own
+poles and zero, the input capacitance, the input voltage and current noise
+(white and flicker), a cubic term of the output stage, and the feedback
+network of both ranges with the thermal noise of its resistors. The cubic
+is passed through the dominant pole, because above it the Miller loop takes
+the output stage's distortion down.
+
+The bench `model` (`benches/model.py`, with its decks in `benches/model/`)
+fits every parameter at each corner from block simulations of the same
+netlists: the core with its bias in open loop (ac and `.noise`), a dc sweep of
+the core for the cubic, and the feedback network's admittances in both
+ranges. It then runs the model and the transistor TIA side by side in the
+bench fixture. The model's transimpedance must lie within 0.5 dB of the
+transistors' from 10 kHz to the -3 dB frequency (row model_agreement), and
+the model carries the two-tone record of the stretch row im3_h. The model's
+noise and HD3 are compared with the transistor benches in section 8 of
+`doc/datasheet.md`, against the accuracy stated in `model/accuracy.toml`.
+`make model` compiles the model into `build/model/tia.osdi` and runs the
+bench at tt.
+
+The planted fault `cf_on_switch_node` connects each feedback capacitor to
+the node between the range-H resistor and its transmission gate. The model,
+which keeps Cf across Rf in both ranges, cannot follow it, so
+model_agreement must fail.
+
+## 6. Set-up
 
 The project needs these tools, which it does not install:
 
 - `signoff`, the sign-off command, which is required. Its last line is the
   verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
   that fails stands in `signoff/pending`.
-- ngspice 45, Magic, netgen and the sky130A PDK under `$PDK_ROOT`.
+- ngspice 45, OpenVAF, Magic, netgen and the sky130A PDK under `$PDK_ROOT`.
 - Python 3.11 with pip, GNU make and git. The layout script needs the klayout
   Python module, which `requirements.txt` installs. `PYTHON_EXE` names
   another Python that has it.
@@ -160,7 +190,7 @@ make typ RANGE=L
 core, runs pytest on the measurement package, then `signoff run` on each
 configuration in `signoff/`, and prints `signoff/pending`.
 
-## 6. Make targets
+## 7. Make targets
 
 The targets below run the benches, the sweeps and the tests. The sweeps list
 each missed row and fail only on a crash or an unmeasured row, because
@@ -178,15 +208,16 @@ each missed row and fail only on a crash or an unmeasured row, because
 | `make test` | pytest, whole sign-off of both configurations, pending list |
 | `make record` | whole sign-off, then `doc/results.rst` with the last crossings and corners |
 | `make datasheet` | whole sign-off of both configurations, then `doc/datasheet.md` and its plots |
-| `make model` | not built yet, it says so and fails |
+| `make model` | compiles the model, then fits it and compares it with the transistors at tt |
 
-## 7. Repository
+## 8. Repository
 
 The files are laid out as follows.
 
 | Path | Content |
 |---|---|
 | `circuit/` | one SPICE subcircuit a block |
+| `model/` | Verilog-A model of the TIA and its stated accuracy |
 | `layout/` | drawing script of the core |
 | `benches/` | ngspice decks, their fixture, the post-measurement scripts, the expected supply currents and the crossing corners |
 | `tiameas/` | measurement package (loop gain and margins, bandwidth, spectra, settling, noise, parameter fits of the model) |
@@ -205,7 +236,7 @@ on a file over 60 kB. Records that would lose the time resolution their test nee
 that size are still computed in the test. Files taken from elsewhere go in
 `tests/fixtures/`, each with a first line on where it came from.
 
-## 8. Open parts
+## 9. Open parts
 
 The Verilog-A model with its fit and the model_agreement row, and the second
 circuit fault, which must move a figure of the model, are not built yet. The
