@@ -12,13 +12,10 @@ from tiameas.spice import MeasureError, read_wrdata
 F0 = 1e6
 
 
-def uneven_time(duration, max_step, seed=7):
-    """Time axis with steps between a quarter and all of max_step."""
-    rng = np.random.default_rng(seed)
-    steps = rng.uniform(0.25, 1.0, int(2 * duration / max_step) + 10) * max_step
-    t = np.concatenate(([0.0], np.cumsum(steps)))
-    t = t[t < duration]
-    return np.append(t, duration)
+def waveform(name):
+    """Time and voltage of a generated record."""
+    data = record(f"spectrum/{name}")
+    return data["time"], data["v"]
 
 
 def db(ratio):
@@ -30,10 +27,7 @@ def db(ratio):
 # ---------------------------------------------------------------------------
 
 def test_bins_hold_peak_amplitude_phase_and_offset():
-    t = uneven_time(12 / F0, 1 / F0 / 200)
-    start = t[-1] - 8 / F0
-    v = 0.25 + 0.4 * np.cos(2 * np.pi * F0 * (t - start) + 0.7) \
-        + 0.03 * np.cos(2 * np.pi * 3 * F0 * (t - start) - 1.1)
+    t, v = waveform("cosines_12_periods.npz")
     bins = coherent(t, v, F0, 8)
     assert bins.size == 129
     assert bins[0] == pytest.approx(0.25, abs=1e-9)
@@ -43,8 +37,7 @@ def test_bins_hold_peak_amplitude_phase_and_offset():
 
 
 def test_clean_sine_is_below_minus_100_dbc():
-    t = uneven_time(10.37 / F0, 1 / F0 / 200)
-    v = 0.3 * np.sin(2 * np.pi * F0 * t + 0.4)
+    t, v = waveform("clean_sine.npz")
     bins = coherent(t, v, F0, 8)
     assert np.max(db(abs(bins[2:]) / abs(bins[1]))) < -100
     for n in (2, 3, 5):
@@ -52,17 +45,13 @@ def test_clean_sine_is_below_minus_100_dbc():
 
 
 def test_only_the_last_periods_count():
-    t = uneven_time(10 / F0, 1 / F0 / 200)
-    distorted = t < 4 / F0
-    fundamental = np.sin(2 * np.pi * F0 * t)
-    v = fundamental + np.where(distorted, 0.5, 1e-3) * np.sin(2 * np.pi * 2 * F0 * t)
+    t, v = waveform("late_clean_second.npz")
     assert harmonic_dbc(t, v, F0, 2, 6) == pytest.approx(-60.0, abs=0.1)
     assert harmonic_dbc(t, v, F0, 2, 10) > -20
 
 
 def test_periods_points_and_record_length_are_checked():
-    t = uneven_time(5 / F0, 1 / F0 / 200)
-    v = np.sin(2 * np.pi * F0 * t)
+    t, v = waveform("sine_5_periods.npz")
     with pytest.raises(MeasureError, match="shorter"):
         coherent(t, v, F0, 6)
     with pytest.raises(MeasureError, match="whole number"):
@@ -82,19 +71,14 @@ def test_periods_points_and_record_length_are_checked():
 
 @pytest.mark.parametrize("hd2_db, hd3_db", [(-40.0, -60.0), (-72.5, -55.0)])
 def test_harmonics_of_known_amplitude(hd2_db, hd3_db):
-    t = uneven_time(9.5 / F0, 1 / F0 / 200)
-    amplitude = 0.35
-    v = amplitude * (np.sin(2 * np.pi * F0 * t)
-                     + 10 ** (hd2_db / 20) * np.cos(2 * np.pi * 2 * F0 * t + 0.3)
-                     + 10 ** (hd3_db / 20) * np.sin(2 * np.pi * 3 * F0 * t - 2.0))
+    t, v = waveform(f"harmonics_{-hd2_db:g}_{-hd3_db:g}.npz")
     assert harmonic_dbc(t, v, F0, 2, 8) == pytest.approx(hd2_db, abs=0.1)
     assert harmonic_dbc(t, v, F0, 3, 8) == pytest.approx(hd3_db, abs=0.1)
     assert harmonic_dbc(t, v, F0, 4, 8) < -100
 
 
 def test_harmonic_order_must_be_two_or_more():
-    sine = record("spectrum/sine_3_periods.txt")
-    t, v = sine["time"], sine["v"]
+    t, v = waveform("sine_3_periods.txt")
     for n in (1, 0, 2.5):
         with pytest.raises(MeasureError, match="harmonic"):
             harmonic_dbc(t, v, F0, n, 2)
@@ -121,6 +105,17 @@ def test_ngspice_polynomial_harmonics(case_dir):
 
 F1 = 1.0e6
 F2 = 1.1e6
+
+
+# The longer two-tone records are computed here, because as archives they
+# take 150 to 220 kB, above the 120 kB a test input may take.
+def uneven_time(duration, max_step, seed=7):
+    """Time axis with steps between a quarter and all of max_step."""
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.25, 1.0, int(2 * duration / max_step) + 10) * max_step
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    t = t[t < duration]
+    return np.append(t, duration)
 
 
 def two_tone(t, a1, a2, low_product, high_product):
@@ -179,8 +174,7 @@ def test_ngspice_cubic_two_tone(case_dir):
 
 
 def test_im3_bad_requests_raise():
-    t = uneven_time(2 / (F2 - F1), 1 / F2 / 200)
-    v = two_tone(t, 0.1, 0.1, 1e-4, 1e-4)
+    t, v = waveform("two_tone_2_beats.npz")
     with pytest.raises(MeasureError, match="shorter"):
         im3_dbc(t, v, F1, F2, 3)
     with pytest.raises(MeasureError, match="differ"):
