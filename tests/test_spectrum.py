@@ -107,24 +107,6 @@ F1 = 1.0e6
 F2 = 1.1e6
 
 
-# The longer two-tone records are computed here, because as archives they
-# take 150 to 220 kB, above the 120 kB a test input may take.
-def uneven_time(duration, max_step, seed=7):
-    """Time axis with steps between a quarter and all of max_step."""
-    rng = np.random.default_rng(seed)
-    steps = rng.uniform(0.25, 1.0, int(2 * duration / max_step) + 10) * max_step
-    t = np.concatenate(([0.0], np.cumsum(steps)))
-    t = t[t < duration]
-    return np.append(t, duration)
-
-
-def two_tone(t, a1, a2, low_product, high_product):
-    """Tones at F1 and F2 with products at 2*F1 - F2 and 2*F2 - F1."""
-    return (a1 * np.sin(2 * np.pi * F1 * t) + a2 * np.sin(2 * np.pi * F2 * t + 0.5)
-            + low_product * np.cos(2 * np.pi * (2 * F1 - F2) * t + 1.0)
-            + high_product * np.sin(2 * np.pi * (2 * F2 - F1) * t - 0.2))
-
-
 def test_common_frequency():
     assert common_frequency(1.0e6, 1.1e6) == pytest.approx(1e5, rel=1e-12)
     assert common_frequency(1.05e6, 1.1e6) == pytest.approx(5e4, rel=1e-12)
@@ -132,29 +114,26 @@ def test_common_frequency():
     assert common_frequency(10.1e6, 10.3e6) == pytest.approx(1e5, rel=1e-12)
 
 
-@pytest.mark.parametrize("low_db, high_db", [(-60.0, -70.0), (-70.0, -60.0)],
-                         ids=["low_worse", "high_worse"])
-def test_im3_picks_the_worse_product(low_db, high_db):
-    t = uneven_time(4.3 / (F2 - F1), 1 / F2 / 200)
-    tone = 0.1
-    v = two_tone(t, tone, tone, tone * 10 ** (low_db / 20), tone * 10 ** (high_db / 20))
+@pytest.mark.parametrize("name", ["low_worse", "high_worse"])
+def test_im3_picks_the_worse_product(name):
+    data = record(f"spectrum/two_tone_{name}.npz")
+    t, v = data["time"], data["v"]
     assert im3_dbc(t, v, F1, F2, 4) == pytest.approx(-60.0, abs=0.1)
     assert im3_dbc(t, v, F2, F1, 4) == pytest.approx(-60.0, abs=0.1)
 
 
 def test_im3_is_relative_to_the_mean_tone_power():
-    t = uneven_time(3 / (F2 - F1), 1 / F2 / 200)
+    data = record("spectrum/two_tone_unequal.npz")
+    t, v = data["time"], data["v"]
     a1, a2, product = 0.2, 0.05, 2e-5
-    v = two_tone(t, a1, a2, product, product / 3)
     expected = 10 * np.log10(product ** 2 / ((a1 ** 2 + a2 ** 2) / 2))
     assert im3_dbc(t, v, F1, F2, 3) == pytest.approx(expected, abs=0.1)
 
 
 def test_im3_window_over_a_gcd_finer_than_the_difference():
     f1, f2 = 1.05e6, 1.1e6
-    t = uneven_time(2 / 5e4, 1 / f2 / 200)
-    v = (0.1 * np.sin(2 * np.pi * f1 * t) + 0.1 * np.sin(2 * np.pi * f2 * t)
-         + 1e-4 * np.sin(2 * np.pi * (2 * f2 - f1) * t))
+    data = record("spectrum/two_tone_gcd_50k.npz")
+    t, v = data["time"], data["v"]
     assert im3_dbc(t, v, f1, f2, 2) == pytest.approx(-60.0, abs=0.1)
 
 

@@ -12,7 +12,7 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 SCRIPT = Path(__file__).resolve().relative_to(HERE.parents[2])
 SIZE_LIMIT    = 60_000
-ARCHIVE_LIMIT = 120_000
+ARCHIVE_LIMIT = 240_000
 
 F0   = 1e6
 F1   = 1.0e6
@@ -150,6 +150,35 @@ def make(folder):
                   "+ 1e-4 V cos(2 pi 0.9 MHz t + 1) + 1e-4 V sin(2 pi 1.2 MHz t - 0.2), "
                   f"over 20 us, {steps_note(tone_step)}",
                   {"time": t, "v": two_tone(t, 0.1, 0.1, 1e-4, 1e-4)})
+
+    # Products of -60 and -70 dBc, either way round, over 4.3 beats
+    t = uneven_time(4.3 / (F2 - F1), tone_step, SEED)
+    for name, low_db, high_db in (("low_worse", -60.0, -70.0), ("high_worse", -70.0, -60.0)):
+        v = two_tone(t, 0.1, 0.1, 0.1 * 10 ** (low_db / 20), 0.1 * 10 ** (high_db / 20))
+        write_archive(folder, f"two_tone_{name}.npz",
+                      "0.1 V sin(2 pi 1 MHz t) + 0.1 V sin(2 pi 1.1 MHz t + 0.5) "
+                      f"+ 0.1 V 10^({low_db:g}/20) cos(2 pi 0.9 MHz t + 1) "
+                      f"+ 0.1 V 10^({high_db:g}/20) sin(2 pi 1.2 MHz t - 0.2), "
+                      f"over 43 us, {steps_note(tone_step)}",
+                      {"time": t, "v": v})
+
+    # Unequal tones over three beats
+    t = uneven_time(3 / (F2 - F1), tone_step, SEED)
+    write_archive(folder, "two_tone_unequal.npz",
+                  "0.2 V sin(2 pi 1 MHz t) + 0.05 V sin(2 pi 1.1 MHz t + 0.5) "
+                  "+ 2e-5 V cos(2 pi 0.9 MHz t + 1) + 2e-5/3 V sin(2 pi 1.2 MHz t - 0.2), "
+                  f"over 30 us, {steps_note(tone_step)}",
+                  {"time": t, "v": two_tone(t, 0.2, 0.05, 2e-5, 2e-5 / 3)})
+
+    # Tones at 1.05 and 1.1 MHz, whose common frequency is 50 kHz
+    near_step = 1 / 1.1e6 / 200
+    t = uneven_time(2 / 5e4, near_step, SEED)
+    v = (0.1 * np.sin(2 * np.pi * 1.05e6 * t) + 0.1 * np.sin(2 * np.pi * 1.1e6 * t)
+         + 1e-4 * np.sin(2 * np.pi * (2 * 1.1e6 - 1.05e6) * t))
+    write_archive(folder, "two_tone_gcd_50k.npz",
+                  "0.1 V sin(2 pi 1.05 MHz t) + 0.1 V sin(2 pi 1.1 MHz t) "
+                  f"+ 1e-4 V sin(2 pi 1.15 MHz t), over 40 us, {steps_note(near_step)}",
+                  {"time": t, "v": v})
 
 
 if __name__ == "__main__":

@@ -235,12 +235,11 @@ spectrum tests, and the kick, ringing and start-up records of the figure
 tests) are kept as compressed numpy archives (`.npz`) with one float64 member
 per column and a `note` member that holds the same line. Running the script
 again (for example `python3 tests/cases/loop/make_cases.py`) rebuilds its
-records, and it stops on a text file over 60 kB or an archive over 120 kB.
-The scripts of the spectrum and figure tests rebuild their records byte for
-byte, and `tests/test_records.py` checks this. The two-tone records of three
-IM3 tests would take 150 to 220 kB as archives, so they are still computed in
-the test. Files taken from elsewhere go in `tests/fixtures/`, each with a
-first line on where it came from.
+records, and it stops on a text file over 60 kB or an archive over 120 kB
+(240 kB for the long two-tone records of the spectrum tests). The scripts of
+the spectrum and figure tests rebuild their records byte for byte, and
+`tests/test_records.py` checks this. Files taken from elsewhere go in
+`tests/fixtures/`, each with a first line on where it came from.
 
 ## 9. Open parts
 
