@@ -114,6 +114,7 @@ test: deps $(CORE_GDS)
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  $(SIGNOFF) run $$config; \
 	done
+	@mkdir -p build/datasheet && cp doc/layout.png build/datasheet/
 	$(PYTHON) tools/datasheet.py --out build/datasheet
 	@echo "--- signoff/pending"
 	@cat signoff/pending

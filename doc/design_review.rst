@@ -236,7 +236,8 @@ in ``doc/results.rst``, with the core extracted from its layout.
      - low
      - On each enable the output common mode falls towards 0.1 V for about
        0.5 us before the CMFB catches it.
-     - Not changed. The excursion is stated for the datasheet.
+     - Not changed. The excursion is stated in section 7.3 of
+       ``doc/datasheet.md`` at every corner.
      - startup_l and startup_h print cm_excursion_mv and cm_extreme_v. The
        largest excursion is 585 mV, down to 0.115 V, in L at ss_cold, and
        346 mV, up to 1.046 V, in H at ff_hot (extracted).
@@ -244,11 +245,12 @@ in ``doc/results.rst``, with the core extracted from its layout.
      - low
      - The OTA's differential DC gain of about 60 dB is low for three stages
        and costs about 1% of transimpedance.
-     - To be reported in the datasheet with the GBW and the gain margin.
-     - Section 8 of the datasheet gives the fitted gain, GBW, poles and zero
-       with the gain margin at every corner. ``tools/datasheet.py`` reads
-       them from the model bench, which is not built, so the datasheet is
-       not generated yet.
+     - Reported in section 8 of ``doc/datasheet.md`` with the GBW, the
+       fitted poles and zero, and the gain margin at every corner.
+     - The model bench fits the OTA's open-circuit gain from 10 Hz to
+       200 MHz at every corner: 57.6 dB (ff_hot) to 62.9 dB (ss_cold), with
+       a unity-gain frequency of 215 to 454 MHz. The gain margin of loop_l and
+       loop_h is at least 10.89 dB (extracted, ff_hot).
    * - C8
      - low
      - The words called stage 2 a common-source stage, but the netlist has a

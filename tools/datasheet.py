@@ -920,9 +920,12 @@ def corners_table(config):
 
 
 def open_items(pending, judgements, misses):
-    lines = ["The parts and rows below stand in the pending list with the reason given there.",
-             "", "| Item | Reason |", "|---|---|"]
-    lines += [f"| {key} | {reason} |" for key, reason in pending]
+    if pending:
+        lines = ["The parts and rows below stand in the pending list with the reason given "
+                 "there.", "", "| Item | Reason |", "|---|---|"]
+        lines += [f"| {key} | {reason} |" for key, reason in pending]
+    else:
+        lines = ["The pending list is empty."]
     failing = [item for item in judgements if not item["ok"]]
     lines += ["", "The rows below are not met in the run, or not measured."]
     lines += [""] + ([f"- {item['row']['name']} ({item['run'].config.name}): {item['status']}"

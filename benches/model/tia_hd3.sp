@@ -1,6 +1,6 @@
 model_tia_hd3    third harmonic of the model against amplitude, range L
 * ---------------------------------------------------------------------------
-* tia_hd3.sp    200 kHz transients of the model at six amplitudes
+* tia_hd3.sp    200 kHz transients of the model at five amplitudes
 * ---------------------------------------------------------------------------
 
 .include model_header.spice
@@ -28,9 +28,9 @@ let zt_200k = abs(v(outp) - v(outn))
 print zt_200k
 set zt_s = $&zt_200k
 
-* output amplitudes from 0.25 to 1.5 Vpp, 1.0 Vpp as hd3_l
+* output amplitudes up to the 1.0 Vpp of hd3_l, the reach of the fitted cubic
 save outp outn
-foreach vpp 0.25 0.5 0.75 1.0 1.25 1.5
+foreach vpp 0.2 0.4 0.6 0.8 1.0
   let iin_side = $vpp / 4 / $zt_s
   alter @iinp[sin] = [ 0 $&iin_side 200k ]
   alter @iinn[sin] = [ 0 $&iin_side 200k ]

@@ -243,9 +243,9 @@ the spectrum and figure tests rebuild their records byte for byte, and
 
 ## 9. Open parts
 
-The Verilog-A model with its fit and the model_agreement row, and the second
-circuit fault, which must move a figure of the model, are not built yet. The
-datasheet generator `tools/datasheet.py` is in place, but it needs the model
-bench's figures and data files and `model/accuracy.toml`, so it fails until
-the model lands and `doc/datasheet.md` is not generated yet. Each of these
-stands in `signoff/pending`.
+`signoff/pending` is empty. Every row of the specification, the model, both
+circuit faults, the layout fault and the datasheet are built, and the whole
+runs of both configurations end SIGNOFF PASS. The stretch rows are met:
+im3_h at -77.7 dBc at ff_hot on the model, and offset_l at -27.3 and
++28.1 mV (3 sigma of 30 samples) on the extracted core. The DC-offset servo
+and the I/Q pair of later work are not part of this design.

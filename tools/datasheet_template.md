@@ -21,20 +21,20 @@ are schematic with estimated wire loads.
 
 ## 2. Block diagram
 
-The block diagram below shows one side of the feedback network. The other
-side is its mirror image from OUTN to INP.
+The block diagram below shows the feedback network from OUTN to INP. The
+other side is its mirror image from OUTP to INN.
 
 ```
                 +--------------- Cf 8 pF ----------+------ Rf 20 kohm ------+
                 |                                  +-- 4.9 kohm --- TG -----+
-  INP o---------+------+                               (TG closed in H)     |
+                |                                      (TG closed in H)     |
+  INP o---------+------+                                                    |
                        |    +------------ tia_core (drawn) ------------+    |
-                       +----| tia_ota   three stages, SMFFC, Miller C  |----+---o OUTP
-                       +----|                                          |----+---o OUTN
-                       |    | tia_cmfb  R sense, error amp, CMC        |    |
-                       |    +------------------------------------------+    |
-  INN o---------+------+          ^ IB          ^ VCM          ^ EN         |
-                +----- mirror image of the INP side (tia_feedback) ---------+
+                       +----| INP   tia_ota   three stages, SMFFC OUTP |--------o OUTP
+                       +----| INN   tia_cmfb  R sense, error amp  OUTN |----+---o OUTN
+                       |    +------------------------------------------+
+  INN o----------------+          ^ IB          ^ VCM          ^ EN
+                           (OUTP to INN: the mirror image, in tia_feedback)
 
   tia_bias   constant-gm beta multiplier with start-up, gated by EN
 ```
