@@ -28,13 +28,13 @@ other side is its mirror image from OUTP to INN.
                 +--------------- Cf 8 pF ----------+------ Rf 20 kohm ------+
                 |                                  +-- 4.9 kohm --- TG -----+
                 |                                      (TG closed in H)     |
-  INP o---------+------+                                                    |
-                       |    +------------ tia_core (drawn) ------------+    |
-                       +----| INP   tia_ota   three stages, SMFFC OUTP |--------o OUTP
-                       +----| INN   tia_cmfb  R sense, error amp  OUTN |----+---o OUTN
-                       |    +------------------------------------------+
-  INN o----------------+          ^ IB          ^ VCM          ^ EN
-                           (OUTP to INN: the mirror image, in tia_feedback)
+  INP o---------+----------+                                                |
+                           |    +----------- tia_core (drawn) ---------+    |
+                           +----| INP   tia_ota   SMFFC OTA       OUTP |--------o OUTP
+  INN o-------------------------| INN   tia_cmfb  CMFB            OUTN |----+---o OUTN
+                                +--------------------------------------+
+                                      ^ IB          ^ VCM          ^ EN
+           (OUTP to INN: the mirror image of the network above, in tia_feedback)
 
   tia_bias   constant-gm beta multiplier with start-up, gated by EN
 ```
