@@ -65,6 +65,10 @@ column is `make corners`, the same benches with the core as its schematic. The
 worst figure is taken over the five corners tt, ss_cold, ss_hot, ff_hot and
 ff_cold. Mismatch rows give the lower and upper bounds of 30 fixed-seed samples
 at tt. Rows after function are the project's own, from the design review.
+The two model rows, on the model fitted to the extracted core, come from the
+later whole run that `doc/datasheet.md` records, which gave every other row
+the same figures. The circuit has not changed since c7a7d7b. The datasheet
+gives every row at every corner with its curves.
 
 | Row | Bench | Limit | tt, schematic core | tt, extracted core | Worst, extracted core |
 |---|---|---|---|---|---|
@@ -87,8 +91,8 @@ at tt. Rows after function are the project's own, from the design review.
 | power | startup_l | at most 3.0 mW | 2.748 | 2.747 | tt only |
 | function_tt | function | at most 2.0 dB | 0.09026 | 0.09023 | tt only |
 | function | function | at most 2.0 dB | 0.09026 | 0.09023 | 1.611 at ff_cold |
-| model_agreement | model | at most 0.5 dB | not built | not built | not built |
-| im3_h (stretch) | model | at most -60 dBc | not built | not built | not built |
+| model_agreement | model | at most 0.5 dB | not run | 0.0006101 | 0.001243 at ss_hot |
+| im3_h (stretch) | model | at most -60 dBc | not run | -88.42 | -77.72 at ff_hot |
 | offset_l (stretch) | offset_l | -60 to 60 mV | -28.52 / 25.36 | -27.26 / 28.1 | same, 30 samples at tt |
 | kick_vcm_l | loop_l | at most 1.0 us | 0.1404 | 0.1387 | 0.1603 at ss_hot |
 | kick_vcm_h | loop_h | at most 1.0 us | 0.1544 | 0.1529 | 0.1753 at ss_hot |
