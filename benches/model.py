@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tiameas import bench, read_wrdata, require
 from tiameas.fit import fit_cubic, fit_noise, fit_open_loop, fit_shelf, rc_from_admittance
 from tiameas.response import bandwidth
-from tiameas.spectrum import harmonic_dbc, im3_dbc
+from tiameas.spectrum import coherent, common_frequency, harmonic_dbc, im3_dbc
 from tiameas.spice import MeasureError, parse_figures
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -45,6 +45,9 @@ HD3_AMPLITUDES = ("0.2", "0.4", "0.6", "0.8", "1.0")
 HD3_AT         = "1.0"
 IM3_TONES      = (1.9e6, 2.1e6)
 IM3_PERIODS    = 8
+IM3_TONE_PEAK  = 0.25
+# share by which a record's fundamental may miss the amplitude it was set for
+AMPLITUDE_SHARE = 0.05
 
 
 # ---------------------------------------------------------------------------
@@ -105,7 +108,10 @@ def link_inputs(folder, env):
                          ("cells.spice", env["SIGNOFF_NETLIST"])):
         target = folder / name
         if Path(source).resolve() != target.resolve():
-            target.write_text(Path(source).read_text())
+            try:
+                target.write_text(Path(source).read_text())
+            except OSError as error:
+                raise MeasureError(f"{name} from {source}: {error}") from error
 
 
 # ---------------------------------------------------------------------------
@@ -322,14 +328,26 @@ def distortion(folder):
     rows = []
     for vpp in HD3_AMPLITUDES:
         data = read_wrdata(folder / f"hd3_{vpp}.dat", ["vout"])
+        peak = abs(coherent(data["time"], data["vout"], HD3_TONE, HD3_PERIODS)[1])
+        check_amplitude(f"hd3 at {vpp} Vpp", 2 * peak, float(vpp))
         rows.append((float(vpp), harmonic_dbc(data["time"], data["vout"], HD3_TONE, 3, HD3_PERIODS)))
     np.savetxt(folder / "hd3_sweep.dat", np.array(rows), fmt="%.6g",
                header="vout_vpp hd3_dbc", comments="")
     return dict(rows)[float(HD3_AT)]
 
 
+def check_amplitude(what, found, wanted):
+    if abs(found / wanted - 1) > AMPLITUDE_SHARE:
+        raise MeasureError(f"{what}: the record reaches {found:.4g} V against {wanted:.4g} V")
+
+
 def intermodulation(folder):
     data = read_wrdata(folder / "im3.dat", ["vout"])
+    step = common_frequency(*IM3_TONES)
+    bins = coherent(data["time"], data["vout"], step, IM3_PERIODS, 1024)
+    for tone in IM3_TONES:
+        check_amplitude(f"tone at {tone / 1e6:g} MHz", abs(bins[round(tone / step)]),
+                        IM3_TONE_PEAK)
     return im3_dbc(data["time"], data["vout"], *IM3_TONES, IM3_PERIODS)
 
 
