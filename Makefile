@@ -14,6 +14,7 @@ BENCHES_L := small_l loop_l noise_l hd3_l startup_l
 BENCHES_H := small_h loop_h noise_h startup_h
 BENCHES   := $(BENCHES_L) $(BENCHES_H) function offset_l
 CORNERS   := tt ss_cold ss_hot ff_hot ff_cold
+MC_BENCHES := offset_l small_h loop_h
 # supply ends of the range that no locked corner holds
 CROSSINGS := ss_hot:1.9 ss_cold:1.9 ff_hot:1.7 ff_cold:1.7
 # passives against transistors, corners of benches/crossings.toml
@@ -63,10 +64,9 @@ define sweep_run
   grep -h "^row .*, missed" $$log;
 endef
 
+# one call, so the range's benches share the cores
 typ: deps $(CORE_GDS)
-	@set -e; for bench in $(TYP_BENCHES); do \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt; \
-	done
+	$(SIGNOFF) sim $(CONFIG) $(TYP_BENCHES) --corner tt $(JOBS)
 
 # schematic of the core at every corner
 corners: deps
@@ -102,8 +102,18 @@ $(MODEL_OSDI): model/tia.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
+# offset, common mode, supply current, bw_h and pm_diff_h over the same 30
+# seeds at every corner, summarised into doc/mismatch.csv
 mc: deps $(CORE_GDS)
-	$(SIGNOFF) sim $(CONFIG) offset_l --corner tt
+	@mkdir -p build/mc; status=0; for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim benches/mc.toml $(MC_BENCHES) --corner $$corner $(JOBS) --out build/mc/$$corner \
+	    > build/mc/$$corner.log 2>&1; code=$$?; \
+	  [ $$code -le 1 ] || { echo "mc: $$corner exited with $$code"; status=1; }; \
+	  grep -h "not measured" build/mc/$$corner.log && status=1; \
+	  grep -h "^row .*, missed" build/mc/$$corner.log; \
+	done; \
+	$(PYTHON) tools/mismatch.py doc/mismatch.csv $(foreach corner,$(CORNERS),$(corner)=build/mc/$(corner)) \
+	  || status=1; exit $$status
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
@@ -128,7 +138,8 @@ record: deps $(CORE_GDS)
 	$(PYTHON) tools/record_results.py doc/results.rst build/signoff/tia/spec/values.csv \
 	  --crossings $(foreach crossing,$(CROSSINGS),build/crossings/$(subst :,-,$(crossing))/spec/values.csv) \
 	    $(foreach corner,$(PASSIVE_CROSSINGS),build/crossings/$(corner)/spec/values.csv) \
-	  --schematic $(foreach corner,$(CORNERS),build/corners/$(corner)/spec/values.csv)
+	  --schematic $(foreach corner,$(CORNERS),build/corners/$(corner)/spec/values.csv) \
+	  --mc doc/mismatch.csv
 
 # ---------------------------------------------------------------------------
 # Drawn core, with the Python that has the klayout module

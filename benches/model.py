@@ -157,6 +157,7 @@ def fit_blocks(folder):
     # OTA open loop, both paths
     op = ngspice(folder, "ota")
     check_alive(op, "ota")
+    params["idd"] = require(op, "idd_ma") * 1e-3
     dm = read_wrdata(folder / "ota_dm.dat", ["vod", "vid", "iind"])
     freq = dm["frequency"]
     gain = dm["vod"] / dm["vid"]
@@ -380,7 +381,8 @@ def measure(folder):
     link_inputs(folder, env)
 
     params, fits = fit_blocks(folder)
-    check_alive(ngspice(folder, "circuit"), "circuit")
+    circuit = ngspice(folder, "circuit")
+    check_alive(circuit, "circuit")
     write_model(folder, params, env)
 
     model = ngspice(folder, "tia_ac")
@@ -399,6 +401,14 @@ def measure(folder):
     for name in ("l", "h"):
         in_pa = require(model, f"vn_out_{name}") / require(model, f"zt_500k_{name}") * 1e12
         bench.emit(f"noise_{name}_pa", in_pa)
+
+    idd_ma = require(circuit, "idd_ma")
+    model_idd_ma = require(model, "model_idd_ma")
+    bench.emit("idd_ma", idd_ma)
+    bench.emit("model_idd_ma", model_idd_ma)
+    bench.emit("idd_err_pct", abs(model_idd_ma / idd_ma - 1) * 100)
+    bench.emit("idd_off_ua", require(circuit, "idd_off_ua"))
+    bench.emit("model_idd_off_ua", require(model, "model_idd_off_ua"))
 
     bench.emit("ota_a0_db", 20 * math.log10(abs(open_loop.a0)))
     bench.emit("ota_gbw_mhz", unity_gain_hz(open_loop) / 1e6)

@@ -58,6 +58,8 @@ module tia(VDD, VSS, INP, INN, OUTP, OUTN, VCM, EN, RNG);
     parameter real cfi_h   = 0      from [0:inf);      // F, the same in range H
     parameter real cfo_l   = 0      from [0:inf);      // F, network and wire at the output, range L
     parameter real cfo_h   = 0      from [0:inf);      // F, the same in range H
+    // supply
+    parameter real idd     = 0      from [0:inf);      // A, VDD to VSS with EN high
     // control inputs
     parameter real vlogic  = 0.05   from (0:inf);      // V, width of the EN and RNG thresholds
 
@@ -72,6 +74,9 @@ module tia(VDD, VSS, INP, INN, OUTP, OUTN, VCM, EN, RNG);
 
         on   = 0.5 * (1 + tanh((V(EN, VSS) - 0.5 * V(VDD, VSS)) / vlogic));
         high = 0.5 * (1 + tanh((V(RNG, VSS) - 0.5 * V(VDD, VSS)) / vlogic));
+
+        // supply current of the corner's fit, collapsed with EN
+        I(VDD, VSS) <+ on * idd;
 
         // -------------------------------------------------------------------
         // OTA inputs

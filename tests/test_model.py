@@ -57,6 +57,13 @@ def test_output_common_mode_follows_the_fit(known):
     assert known["vout_cm"] == pytest.approx(0.7, abs=1e-6)
 
 
+def test_supply_current_follows_enable(known):
+    # 1.5 mA from VDD with EN high; with EN low only the fixture's own
+    # paths to the supply remain, and the fixture has none
+    assert known["idd_on"] == pytest.approx(1.5e-3, rel=1e-4)
+    assert abs(known["idd_off"]) < 1e-9
+
+
 def test_feedback_resistors_make_their_thermal_noise(known):
     # two resistors of 4kT/Rf, each through Rf to vout_diff
     kelvin = 27 + 273.15

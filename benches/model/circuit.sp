@@ -38,6 +38,12 @@ alter vrng dc = $vdd_s
 ac dec 40 1k 100Meg
 let zt = v(outp) - v(outn)
 wrdata circuit_h.dat zt
+
+* disabled
+alter ven dc = 0
+op
+let idd_off_ua = -i(vsup) * 1e6
+print idd_off_ua
 .endc
 
 .end

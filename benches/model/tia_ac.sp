@@ -26,7 +26,8 @@ option numdgt=12
 
 op
 let vout_cm = (v(outp) + v(outn)) / 2
-print vout_cm
+let model_idd_ma = -i(vsup) * 1e3
+print vout_cm model_idd_ma
 let vdd_v = v(vdd)
 set vdd_s = $&vdd_v
 
@@ -52,6 +53,12 @@ print zt_500k_h
 noise v(outp,outn) iinp lin 1 500k 500k 1
 let vn_out_h = onoise_spectrum
 print vn_out_h
+
+* disabled
+alter ven dc = 0
+op
+let model_idd_off_ua = -i(vsup) * 1e6
+print model_idd_off_ua
 .endc
 
 .end
