@@ -29,7 +29,8 @@ $(error RANGE must be L or H, not $(RANGE))
 endif
 
 DEPS_STAMP := build/deps.stamp
-CORE_GDS   := build/layout/tia_core.gds
+LEAVES     := tia_bias tia_core
+LEAF_GDS   := $(LEAVES:%=build/layout/%.gds)
 MODEL_OSDI := build/model/tia.osdi
 
 .PHONY: all deps typ corners crossings post mc test signoff record layout model datasheet clean
@@ -65,7 +66,7 @@ define sweep_run
 endef
 
 # one call, so the range's benches share the cores
-typ: deps $(CORE_GDS)
+typ: deps $(LEAF_GDS)
 	$(SIGNOFF) sim $(CONFIG) $(TYP_BENCHES) --corner tt $(JOBS)
 
 # schematic of the core at every corner
@@ -75,7 +76,7 @@ corners: deps
 	done; exit $$status
 
 # extracted core at every corner, and the core's own CMFB row
-post: deps $(CORE_GDS)
+post: deps $(LEAF_GDS)
 	@status=0; for corner in $(CORNERS); do \
 	  $(call sweep_run,post,$$corner,$$corner,,$(CONFIG)) \
 	done; \
@@ -84,7 +85,7 @@ post: deps $(CORE_GDS)
 
 # supply ends of the range, then passives against transistors, on the
 # extracted core, recorded by make record
-crossings: deps $(CORE_GDS)
+crossings: deps $(LEAF_GDS)
 	@status=0; for crossing in $(CROSSINGS); do \
 	  corner=$${crossing%%:*}; vdd=$${crossing##*:}; \
 	  $(call sweep_run,crossings,$$corner-$$vdd,$$corner,--at vdd=$$vdd,$(CONFIG)) \
@@ -95,7 +96,7 @@ crossings: deps $(CORE_GDS)
 
 # Verilog-A model, compiled for use in other decks, then fitted and
 # compared with the transistors at tt
-model: deps $(CORE_GDS) $(MODEL_OSDI)
+model: deps $(LEAF_GDS) $(MODEL_OSDI)
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 
 $(MODEL_OSDI): model/tia.va
@@ -104,7 +105,7 @@ $(MODEL_OSDI): model/tia.va
 
 # offset, common mode, supply current, bw_h and pm_diff_h over the same 30
 # seeds at every corner, summarised into doc/mismatch.csv
-mc: deps $(CORE_GDS)
+mc: deps $(LEAF_GDS)
 	@mkdir -p build/mc; status=0; for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim benches/mc.toml $(MC_BENCHES) --corner $$corner $(JOBS) --out build/mc/$$corner \
 	    > build/mc/$$corner.log 2>&1; code=$$?; \
@@ -119,7 +120,7 @@ mc: deps $(CORE_GDS)
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
-test: deps $(CORE_GDS)
+test: deps $(LEAF_GDS)
 	$(PYTHON) -m pytest -q tests
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  $(SIGNOFF) run $$config; \
@@ -129,11 +130,11 @@ test: deps $(CORE_GDS)
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
-signoff: deps $(CORE_GDS)
+signoff: deps $(LEAF_GDS)
 	$(SIGNOFF) run $(CONFIG)
 
 # crossings and the schematic corners are read from their last sweeps
-record: deps $(CORE_GDS)
+record: deps $(LEAF_GDS)
 	$(SIGNOFF) run $(CONFIG)
 	$(PYTHON) tools/record_results.py doc/results.rst build/signoff/tia/spec/values.csv \
 	  --crossings $(foreach crossing,$(CROSSINGS),build/crossings/$(subst :,-,$(crossing))/spec/values.csv) \
@@ -142,14 +143,16 @@ record: deps $(CORE_GDS)
 	  --mc doc/mismatch.csv
 
 # ---------------------------------------------------------------------------
-# Drawn core, with the Python that has the klayout module
+# Drawn cells, with the Python that has the klayout module
 # ---------------------------------------------------------------------------
 
-layout: $(CORE_GDS)
-	$(SIGNOFF) run signoff/tia_core.toml --only drc,lvs
+layout: $(LEAF_GDS)
+	@set -e; for cell in $(LEAVES); do \
+	  $(SIGNOFF) run signoff/$$cell.toml --only drc,lvs; \
+	done
 
-$(CORE_GDS): layout/tia_core.py
-	$(PYTHON_EXE) layout/tia_core.py $@
+build/layout/%.gds: layout/%.py layout/draw.py
+	$(PYTHON_EXE) $< $@
 
 # ---------------------------------------------------------------------------
 # Datasheet from one whole run of each configuration
@@ -157,7 +160,7 @@ $(CORE_GDS): layout/tia_core.py
 
 # A FAIL verdict (exit 1) still leaves a whole run, whose misses the
 # datasheet lists. Any other failure stops the target.
-datasheet: deps $(CORE_GDS)
+datasheet: deps $(LEAF_GDS)
 	$(SIGNOFF) run $(CONFIG) $(JOBS) || [ $$? -eq 1 ]
 	$(SIGNOFF) run signoff/tia_core.toml $(JOBS) || [ $$? -eq 1 ]
 	$(PYTHON) tools/datasheet.py

@@ -22,8 +22,11 @@ iinn vref inn dc 0
 
 xdut vdd 0 inp inn outp outn vcm en rng tia
 
-* copy of the bias resistor, to turn its drop into current
-xrref rref 0 0 sky130_fd_pr__res_high_po w=1.41 l=40
+* copy of the bias resistor's four pieces, to turn its drop into current
+xrref1 rref  rref1 0 sky130_fd_pr__res_high_po w=1.41 l=9.075
+xrref2 rref1 rref2 0 sky130_fd_pr__res_high_po w=1.41 l=9.075
+xrref3 rref2 rref3 0 sky130_fd_pr__res_high_po w=1.41 l=9.075
+xrref4 rref3 0     0 sky130_fd_pr__res_high_po w=1.41 l=9.075
 vrref rref 0 0.1
 
 .control

@@ -20,7 +20,12 @@ xclpn ng  enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * The LVT PMOS run at the input pair's current density, so gm1 follows 1/Rs.
 xp1 pg pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=28  l=0.5 nf=2 ad=4.1  as=4.1  pd=32  ps=32  $ 0.36 uA/um, the input pair's density
 xp2 ng pg nr  VDD sky130_fd_pr__pfet_01v8_lvt w=112 l=0.5 nf=8 ad=16.2 as=16.2 pd=128 ps=128 $ K = 4, so gm of xp1 is 1/Rs
-xrs nr VDD VSS sky130_fd_pr__res_high_po w=1.41 l=40 $ Rs about 9 kohm, sets 10 uA
+* Rs is drawn as four straight pieces. Each is shorter than a quarter of
+* 40 um to pay for its own head, so the chain keeps 9.27 kohm at tt.
+xrs1 nr  nr1 VSS sky130_fd_pr__res_high_po w=1.41 l=9.075 $ Rs about 9 kohm in all, sets 10 uA
+xrs2 nr1 nr2 VSS sky130_fd_pr__res_high_po w=1.41 l=9.075
+xrs3 nr2 nr3 VSS sky130_fd_pr__res_high_po w=1.41 l=9.075
+xrs4 nr3 VDD VSS sky130_fd_pr__res_high_po w=1.41 l=9.075
 xn1 pg ng VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ long unit for mirror accuracy
 xn2 ng ng VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ 1:1 with xn1
 
@@ -41,9 +46,5 @@ xs4 su enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 
 xo1 IB_OTA  ng VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.2 as=1.2 pd=10 ps=10 $ 2 units, 20 uA
 xo2 IB_CMFB ng VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ 1 unit, 10 uA
-
-* estimated wire loads
-cw_pg pg VSS 10f
-cw_ng ng VSS 10f
 
 .ends tia_bias
