@@ -22,8 +22,11 @@ iinn vref inn dc 0 ac 0.5 180
 
 xdut vdd 0 inp inn outp outn vcm en rng tia
 
-* copy of the 5 kohm branch resistor, to scale the TG's share
-xrref rref 0 0 sky130_fd_pr__res_high_po w=1.41 l=20.2
+* copy of the range-H branch's four pieces, to scale the TG's share
+xrref1 rref  rref1 0 sky130_fd_pr__res_high_po w=1.41 l=4.125
+xrref2 rref1 rref2 0 sky130_fd_pr__res_high_po w=1.41 l=4.125
+xrref3 rref2 rref3 0 sky130_fd_pr__res_high_po w=1.41 l=4.125
+xrref4 rref3 0     0 sky130_fd_pr__res_high_po w=1.41 l=4.125
 vrref rref 0 0.1
 
 .control
