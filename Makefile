@@ -29,11 +29,15 @@ $(error RANGE must be L or H, not $(RANGE))
 endif
 
 DEPS_STAMP := build/deps.stamp
-LEAVES     := tia_bias tia_core
+LEAVES     := tia_bias tia_core tia_feedback
 LEAF_GDS   := $(LEAVES:%=build/layout/%.gds)
+TOP_GDS    := build/layout/tia.gds
+TOP_LEF    := build/layout/tia.lef
+GDS        := $(LEAF_GDS) $(TOP_GDS)
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MODEL_OSDI := build/model/tia.osdi
 
-.PHONY: all deps typ corners crossings post mc test signoff record layout model datasheet clean
+.PHONY: all deps typ corners crossings post mc test signoff record layout wires model datasheet clean
 
 all: typ
 
@@ -66,7 +70,7 @@ define sweep_run
 endef
 
 # one call, so the range's benches share the cores
-typ: deps $(LEAF_GDS)
+typ: deps $(GDS)
 	$(SIGNOFF) sim $(CONFIG) $(TYP_BENCHES) --corner tt $(JOBS)
 
 # schematic of the core at every corner
@@ -76,7 +80,7 @@ corners: deps
 	done; exit $$status
 
 # extracted core at every corner, and the core's own CMFB row
-post: deps $(LEAF_GDS)
+post: deps $(GDS)
 	@status=0; for corner in $(CORNERS); do \
 	  $(call sweep_run,post,$$corner,$$corner,,$(CONFIG)) \
 	done; \
@@ -85,7 +89,7 @@ post: deps $(LEAF_GDS)
 
 # supply ends of the range, then passives against transistors, on the
 # extracted core, recorded by make record
-crossings: deps $(LEAF_GDS)
+crossings: deps $(GDS)
 	@status=0; for crossing in $(CROSSINGS); do \
 	  corner=$${crossing%%:*}; vdd=$${crossing##*:}; \
 	  $(call sweep_run,crossings,$$corner-$$vdd,$$corner,--at vdd=$$vdd,$(CONFIG)) \
@@ -96,7 +100,7 @@ crossings: deps $(LEAF_GDS)
 
 # Verilog-A model, compiled for use in other decks, then fitted and
 # compared with the transistors at tt
-model: deps $(LEAF_GDS) $(MODEL_OSDI)
+model: deps $(GDS) $(MODEL_OSDI)
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 
 $(MODEL_OSDI): model/tia.va
@@ -105,7 +109,7 @@ $(MODEL_OSDI): model/tia.va
 
 # offset, common mode, supply current, bw_h and pm_diff_h over the same 30
 # seeds at every corner, summarised into doc/mismatch.csv
-mc: deps $(LEAF_GDS)
+mc: deps $(GDS)
 	@mkdir -p build/mc; status=0; for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim benches/mc.toml $(MC_BENCHES) --corner $$corner $(JOBS) --out build/mc/$$corner \
 	    > build/mc/$$corner.log 2>&1; code=$$?; \
@@ -120,21 +124,21 @@ mc: deps $(LEAF_GDS)
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
-test: deps $(LEAF_GDS)
+test: deps $(GDS) $(TOP_LEF)
 	$(PYTHON) -m pytest -q tests
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  $(SIGNOFF) run $$config; \
 	done
-	@mkdir -p build/datasheet && cp doc/layout.png build/datasheet/
+	@mkdir -p build/datasheet && cp doc/layout.png doc/layout_tia.png build/datasheet/
 	$(PYTHON) tools/datasheet.py --out build/datasheet
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
-signoff: deps $(LEAF_GDS)
+signoff: deps $(GDS)
 	$(SIGNOFF) run $(CONFIG)
 
 # crossings and the schematic corners are read from their last sweeps
-record: deps $(LEAF_GDS)
+record: deps $(GDS)
 	$(SIGNOFF) run $(CONFIG)
 	$(PYTHON) tools/record_results.py doc/results.rst build/signoff/tia/spec/values.csv \
 	  --crossings $(foreach crossing,$(CROSSINGS),build/crossings/$(subst :,-,$(crossing))/spec/values.csv) \
@@ -146,13 +150,28 @@ record: deps $(LEAF_GDS)
 # Drawn cells, with the Python that has the klayout module
 # ---------------------------------------------------------------------------
 
-layout: $(LEAF_GDS)
-	@set -e; for cell in $(LEAVES); do \
-	  $(SIGNOFF) run signoff/$$cell.toml --only drc,lvs; \
+layout: $(GDS) $(TOP_LEF)
+	@set -e; for config in $(LEAVES) tia_layout; do \
+	  $(SIGNOFF) run signoff/$$config.toml --only drc,lvs; \
 	done
 
 build/layout/%.gds: layout/%.py layout/draw.py
 	$(PYTHON_EXE) $< $@
+
+$(TOP_GDS): layout/tia.py layout/draw.py $(LEAF_GDS)
+	$(PYTHON_EXE) layout/tia.py $@
+
+# abstract of the top, written by Magic from the GDS
+$(TOP_LEF): $(TOP_GDS)
+	cd $(@D) && printf 'gds read tia.gds\nload tia\nlef write tia.lef -hide\nquit -noprompt\n' | \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) > lef.log 2>&1
+	@test -s $@ || { echo "no LEF in $@, see $(@D)/lef.log"; exit 1; }
+
+# top's wire capacitance for the benches that open the top level
+wires: $(GDS)
+	$(SIGNOFF) extract signoff/tia_layout.toml tia
+	$(SIGNOFF) extract signoff/tia.toml $(LEAVES)
+	$(PYTHON) tools/top_wires.py benches/top_wires.spice
 
 # ---------------------------------------------------------------------------
 # Datasheet from one whole run of each configuration
@@ -160,9 +179,10 @@ build/layout/%.gds: layout/%.py layout/draw.py
 
 # A FAIL verdict (exit 1) still leaves a whole run, whose misses the
 # datasheet lists. Any other failure stops the target.
-datasheet: deps $(LEAF_GDS)
-	$(SIGNOFF) run $(CONFIG) $(JOBS) || [ $$? -eq 1 ]
-	$(SIGNOFF) run signoff/tia_core.toml $(JOBS) || [ $$? -eq 1 ]
+datasheet: deps $(GDS) $(TOP_LEF)
+	@set -e; for config in tia tia_core $(filter-out tia_core,$(LEAVES)) tia_layout; do \
+	  $(SIGNOFF) run signoff/$$config.toml $(JOBS) || [ $$? -eq 1 ]; \
+	done
 	$(PYTHON) tools/datasheet.py
 
 clean:

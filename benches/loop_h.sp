@@ -21,16 +21,17 @@ xbias vdd 0 en ib_ota ib_cmfb tia_bias
 xcore vdd 0 inp inn ap an outp outn vcm ib_ota ib_cmfb en tia_core
 xfb   vdd 0 inp inn outp outn rng tia_feedback
 
-* wire loads of the top level, as in tia.spice
-cw_ibo ib_ota 0 30f
-cw_ibc ib_cmfb 0 30f
-cw_inp inp 0 40f
-cw_inn inn 0 40f
-cw_op  outp 0 40f
-cw_on  outn 0 40f
-cw_en  en   0 30f
-cw_vcm vcm  0 20f
-cw_rng rng  0 20f
+* wire loads of the drawn top, generated into top_wires.spice
+.include top_wires.spice
+cw_ibo ib_ota  0 {cw_ib_ota}
+cw_ibc ib_cmfb 0 {cw_ib_cmfb}
+cw_inp inp     0 {cw_inp}
+cw_inn inn     0 {cw_inn}
+cw_op  outp    0 {cw_outp}
+cw_on  outn    0 {cw_outn}
+cw_en  en      0 {cw_en}
+cw_vcm vcm     0 {cw_vcm}
+cw_rng rng     0 {cw_rng}
 
 * Replica of one CMC sink with its gate and drain copied from the core, so
 * the correction current is read without a device probe into the drawn core.

@@ -23,7 +23,7 @@ from tiameas.spice import MeasureError, parse_figures
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 SOURCE = ROOT / "model" / "tia.va"
-TOP = ROOT / "circuit" / "tia.spice"
+WIRES = ROOT / "benches" / "top_wires.spice"
 
 NGSPICE_MINUTES = 10
 
@@ -103,9 +103,11 @@ def check_alive(figures, name):
 
 
 def link_inputs(folder, env):
-    """header.spice and cells.spice of signoff under fixed names."""
+    """header.spice and cells.spice of signoff under fixed names, and the
+    top's wire loads."""
     for name, source in (("header.spice", env["SIGNOFF_HEADER"]),
-                         ("cells.spice", env["SIGNOFF_NETLIST"])):
+                         ("cells.spice", env["SIGNOFF_NETLIST"]),
+                         ("top_wires.spice", WIRES)):
         target = folder / name
         if Path(source).resolve() != target.resolve():
             try:
@@ -126,20 +128,20 @@ def band(freq, values, limits):
 
 
 def wire_loads():
-    """Estimated wire capacitance of the top level at the inputs and outputs."""
+    """Wire capacitance of the drawn top at the inputs and outputs."""
     try:
-        text = TOP.read_text()
+        text = WIRES.read_text()
     except OSError as error:
-        raise MeasureError(f"{TOP}: {error}") from error
+        raise MeasureError(f"{WIRES}: {error}") from error
     loads = {}
     for line in text.splitlines():
-        fields = line.split()
-        if len(fields) == 4 and fields[0].lower().startswith("cw_"):
-            loads[fields[1].upper()] = parse_value(fields[3])
+        fields = line.replace("=", " = ").split()
+        if len(fields) == 4 and fields[0] == ".param" and fields[1].startswith("cw_"):
+            loads[fields[1][3:].upper()] = parse_value(fields[3])
     try:
         return loads["INP"], loads["OUTP"]
     except KeyError as error:
-        raise MeasureError(f"{TOP}: no wire load at {error}") from error
+        raise MeasureError(f"{WIRES}: no wire load at {error}") from error
 
 
 def parse_value(text):

@@ -17,11 +17,11 @@ LAYER = {
     "polyres": (66, 13), "licon": (66, 44), "npc": (95, 20), "li": (67, 20),
     "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
-    "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "via4": (71, 44), "met5": (72, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
     "rpm": (86, 20),
 }
-TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
-PIN = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
+PIN = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16), "met5": (72, 16)}
 
 # cut, size, space, enclosure across a narrow wire, enclosure otherwise
 VIA = {
@@ -29,8 +29,9 @@ VIA = {
     ("met1", "met2"): ("via1", 0.15, 0.17, 0.055, 0.085),
     ("met2", "met3"): ("via2", 0.20, 0.20, 0.065, 0.085),
     ("met3", "met4"): ("via3", 0.20, 0.20, 0.065, 0.09),
+    ("met4", "met5"): ("via4", 0.80, 0.80, 0.31, 0.31),
 }
-METALS = ["li", "met1", "met2", "met3", "met4"]
+METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
 
 GRID        = 0.005
 SD          = 0.29      # contacted source or drain strip

@@ -1,11 +1,10 @@
 model_circuit    transimpedance of the transistor TIA in both ranges
 * ---------------------------------------------------------------------------
-* circuit.sp    ac transimpedance of the transistors beside the model
+* circuit.sp    ac transimpedance of the drawn TIA beside the model
 * ---------------------------------------------------------------------------
 
 .include header.spice
 .include cells.spice
-.include $ROOT/circuit/tia.spice
 .include $ROOT/benches/fixture.spice
 
 vsup vdd 0 {vdd}

@@ -13,10 +13,12 @@ vvcm vcm 0 0.7
 xbias vdd 0 en ib_ota ib_cmfb tia_bias
 xcore vdd 0 inp inn outp outn outp outn vcm ib_ota ib_cmfb en tia_core
 
-cw_ibo ib_ota  0 30f
-cw_ibc ib_cmfb 0 30f
-cw_en  en      0 30f
-cw_vcm vcm     0 20f
+* wire loads of the drawn top, generated into top_wires.spice
+.include top_wires.spice
+cw_ibo ib_ota  0 {cw_ib_ota}
+cw_ibc ib_cmfb 0 {cw_ib_cmfb}
+cw_en  en      0 {cw_en}
+cw_vcm vcm     0 {cw_vcm}
 
 * 1 Mohm feedback hardly loads the output, and a current between the
 * inputs sweeps the differential output over +-0.5 V

@@ -16,8 +16,9 @@ ${features}
 The amplifier is a three-stage OTA with single Miller capacitor compensation,
 a feedforward output stage and an input feedforward pair (SMFFC), with its
 common-mode feedback (CMFB), closed by a switched resistive feedback network.
-The OTA and CMFB are drawn as one core cell. The bias and the feedback network
-are schematic with estimated wire loads.
+The OTA and CMFB are drawn as one core cell, and the bias and the feedback
+network as one cell each. The top cell places the three and wires them, and
+its LEF abstract is written from its GDS.
 
 ## 2. Block diagram
 
@@ -140,6 +141,11 @@ mismatch samples are plotted below.
 
 ${figure_offset}
 
+The mismatch sweep of `make mc` runs offset_l, small_h and loop_h over the
+same fixed seeds at every corner. Its summary is given below.
+
+${mismatch_table}
+
 ## 7. Application notes
 
 ### 7.1 Source
@@ -215,11 +221,22 @@ ${model_misses}
 
 ${layout_size}
 
+${pin_table}
+
 ${layout_checks}
 
-The input pair is interdigitated ABBA in units of two fingers with a dummy
-finger at each end, and the two halves of the feedforward pair are placed one
-on each side of it.
+The differential pairs of the top run on metal 5 as pairs of equal length,
+and where one side of a pair has the shorter way it takes a detour. The
+supplies and EN rise on metal 4 along the left side from the pins at the
+bias, VDD and VSS reach the feedback network and the core's VDD rail over
+two metal-4 straps between the core and the feedback network, and VSS reaches
+the core's ground rail on metal 5.
+
+${figure_top}
+
+In the core, the input pair is interdigitated ABBA in units of two fingers
+with a dummy finger at each end, and the two halves of the feedforward pair
+are placed one on each side of it.
 The stage-1 diode and cross-coupled loads, their degeneration resistors (with
 a dummy at each end), the stage-2 loads and the output stage are drawn as
 twins mirrored about the pair's axis, and so are the Miller capacitors with
@@ -229,6 +246,14 @@ is ten straight pieces interleaved with those of the other, with a dummy at
 both ends. Every port is labelled on metal 2 in the top cell.
 
 ${figure_layout}
+
+In the bias, xp1 and xp2 (1:4) share one common-centroid row with a dummy
+finger at each island's end, Rs is four straight pieces with a dummy strip
+on each side, and the mirror units stand in one row with a dummy unit at
+each end. In the feedback network, the pieces of Rf of both sides are
+interleaved with dummies at both ends, and so are those of the range-H
+branches, and the eight 2 pF MIM units of the two Cf sit in one
+common-centroid array with the bottom plates on the outputs.
 
 ## 10. What is still open
 
