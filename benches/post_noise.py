@@ -10,11 +10,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tiameas import bench, read_wrdata, require
-from tiameas.noise import contributions, input_density, input_noise, resistor_noise
+from tiameas.noise import (contributions, feedback_devices, input_density, input_noise,
+                           resistor_noise)
 from tiameas.spice import MeasureError, write_wrdata
 
 SHOWN = 6
 FEEDBACK = re.compile(r"\.xfb\.x(rf|rh|tg)")
+FLAT = re.compile(r"xdut\.(x[^.]+)")
 # the TG and poly flicker move the share slightly off 8kT/Rf
 RF_AGREEMENT = 0.05
 
@@ -35,8 +37,20 @@ def measure(folder):
     for name, power in sorted(parts.items(), key=lambda item: -item[1])[:SHOWN]:
         print(f"contributor {name} {100 * power / total:.1f} %")
 
-    # the feedback resistors' share against 8kT/Rf, both sides together
-    share = sum(power for name, power in parts.items() if FEEDBACK.search(name)) / total
+    # the feedback resistors' share against 8kT/Rf, both sides together. A
+    # drawn top is flat, so its feedback devices are found in its netlist.
+    flat = set()
+    netlist = folder / "cells.spice"
+    if netlist.is_file() and re.search(r"^\.subckt\s+tia\s", netlist.read_text(), re.M | re.I):
+        flat = feedback_devices(netlist.read_text())
+        if not flat:
+            raise MeasureError("no feedback devices found in the drawn top")
+
+    def in_feedback(name):
+        match = FLAT.match(name)
+        return bool(FEEDBACK.search(name)) or bool(match and match.group(1) in flat)
+
+    share = sum(power for name, power in parts.items() if in_feedback(name)) / total
     temp_c = bench.temperature()
     rf_a = in_a * math.sqrt(share)
     expected_a = resistor_noise(require(figures, "zt_low"), temp_c)

@@ -174,3 +174,22 @@ def test_ngspice_bsim4_parts_are_not_counted_twice(case_dir):
     assert parts["xload"] == pytest.approx(listed["onoise_r.xload.rbody"] ** 2
                                            + listed["onoise_r.xload.rhead"] ** 2, rel=1e-9)
     assert sum(parts.values()) == pytest.approx(listed["onoise_spectrum"] ** 2, rel=1e-5)
+
+
+# ---------------------------------------------------------------------------
+# Feedback devices of a flat drawn top
+# ---------------------------------------------------------------------------
+
+def test_feedback_chains_and_switches_are_found_in_a_flat_top():
+    from tiameas.noise import feedback_devices
+
+    text = case("noise/flat_top.spice").read_text()
+    # the CMFB sense chain, the dummy and the input pair are left out
+    assert feedback_devices(text) == {"x1", "x2", "x3", "x4", "x5", "x6", "x7"}
+
+
+def test_feedback_finder_needs_the_top():
+    from tiameas.noise import feedback_devices
+
+    with pytest.raises(MeasureError, match="no instances"):
+        feedback_devices(".subckt other a b\nX1 a b sky130_fd_pr__res_high_po_1p41\n.ends\n")

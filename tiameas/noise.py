@@ -64,6 +64,56 @@ def contributions(text):
     return parts
 
 
+def feedback_devices(netlist, top="tia"):
+    """Instances of the feedback network in a flat extraction of the top:
+    every chain of poly resistors in series from an output to an input or
+    to a range switch node, and the switches on those nodes. Nets are told
+    by name: OUTP, OUTN, INP, INN, and the switch nodes that the schematic
+    calls xfb/midp and xfb/midn."""
+    lines, inside = [], False
+    for line in netlist.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        word = fields[0].lower()
+        if word == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == top
+        elif word == ".ends":
+            inside = False
+        elif inside and word.startswith("x"):
+            lines.append([field.lower() for field in fields])
+    if not lines:
+        raise MeasureError(f"no instances of subcircuit {top} in the netlist")
+    switches = {"xfb_midp", "xfb_midn"}
+    ends = {"inp", "inn"} | switches
+    resistors, found = {}, set()
+    for fields in lines:
+        model = next((f for f in fields[1:] if "sky130_fd_pr__" in f), "")
+        if "res_high_po" in model:
+            resistors[fields[0]] = fields[1:3]
+        elif "fet" in model and switches & set(fields[1:5:2]):
+            found.add(fields[0])
+    ties = {}
+    for name, (a, b) in resistors.items():
+        for net in (a, b):
+            ties.setdefault(net, []).append(name)
+    for start in ("outp", "outn"):
+        for first in ties.get(start, []):
+            chain, net, device = [first], start, first
+            while True:
+                a, b = resistors[device]
+                net = b if a == net else a
+                if net in ends:
+                    found.update(chain)
+                    break
+                onward = [other for other in ties.get(net, []) if other != device]
+                if len(onward) != 1 or net.startswith(("out", "vss", "vdd")):
+                    break
+                device = onward[0]
+                chain.append(device)
+    return found
+
+
 def resistor_noise(rf, temp_c):
     """Input-referred noise of the two feedback resistors, 8kT/Rf."""
     if not rf > 0:

@@ -137,11 +137,12 @@ def main():
         "-----------------",
         "",
         f"The figures below come from one whole sign-off run at commit {commit_name()}.",
-        "The core (OTA and CMFB) is the netlist extracted from its layout, and the",
-        "bias and feedback blocks are schematic with estimated wire loads, which",
-        "signoff reports as schematic in the last column. Mismatch rows give every",
-        "value that the run printed for them at tt: the lower and upper 3-sigma",
-        "bounds for a statistic, the least and greatest sample otherwise.",
+        "Every block is the netlist extracted from its layout. Benches that",
+        "instantiate tia run the whole drawn top, and benches that open the top",
+        "level run the three drawn leaves with the top's extracted wire loads of",
+        "``benches/top_wires.spice``. Mismatch rows give every value that the run",
+        "printed for them at tt: the lower and upper 3-sigma bounds for a",
+        "statistic, the least and greatest sample otherwise.",
         "",
     ]
     lines += table(read_values([args.run]), corners)
@@ -163,7 +164,7 @@ def main():
             "range. Each bench was run once at the remaining crossings by",
             "``make crossings``, which calls",
             "``signoff sim signoff/tia.toml BENCH --corner CORNER --at vdd=V`` for",
-            "every bench, at the same commit, on the extracted core. The power row",
+            "every bench, at the same commit, on the extracted TIA. The power row",
             "is printed there too, although the specification states it at tt alone.",
             "",
         ]
@@ -173,13 +174,14 @@ def main():
     if args.schematic:
         lines += [
             "",
-            f"{section}. Schematic core",
-            "-----------------",
+            f"{section}. Schematic",
+            "------------",
             "",
             "For comparison, ``make corners`` ran every bench at the five corners",
-            "with the core as its schematic and estimated wire loads",
+            "with every block as its schematic",
             "(``signoff sim signoff/tia.toml BENCH --corner CORNER --schematic``),",
-            "at the same commit.",
+            "at the same commit. The benches that open the top level keep the",
+            "top's extracted wire loads there, and the others have none.",
             "",
         ]
         lines += table(read_values(args.schematic), corners)
