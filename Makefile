@@ -35,6 +35,8 @@ TOP_GDS    := build/layout/tia.gds
 TOP_LEF    := build/layout/tia.lef
 GDS        := $(LEAF_GDS) $(TOP_GDS)
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# configurations of the drawn blocks and of the whole drawn top
+DRAWN      := tia_bias tia_feedback tia_layout
 MODEL_OSDI := build/model/tia.osdi
 
 .PHONY: all deps typ corners crossings post mc test signoff record layout wires model datasheet clean
@@ -138,9 +140,11 @@ signoff: deps $(GDS)
 	$(SIGNOFF) run $(CONFIG)
 
 # crossings and the schematic corners are read from their last sweeps
-record: deps $(GDS)
+record: deps $(GDS) $(TOP_LEF)
 	$(SIGNOFF) run $(CONFIG)
+	@set -e; for config in $(DRAWN); do $(SIGNOFF) run signoff/$$config.toml; done
 	$(PYTHON) tools/record_results.py doc/results.rst build/signoff/tia/spec/values.csv \
+	  --drawn $(foreach config,$(DRAWN),$(config)=build/signoff/$(config)/spec/values.csv) \
 	  --crossings $(foreach crossing,$(CROSSINGS),build/crossings/$(subst :,-,$(crossing))/spec/values.csv) \
 	    $(foreach corner,$(PASSIVE_CROSSINGS),build/crossings/$(corner)/spec/values.csv) \
 	  --schematic $(foreach corner,$(CORNERS),build/corners/$(corner)/spec/values.csv) \
@@ -180,7 +184,7 @@ wires: $(GDS)
 # A FAIL verdict (exit 1) still leaves a whole run, whose misses the
 # datasheet lists. Any other failure stops the target.
 datasheet: deps $(GDS) $(TOP_LEF)
-	@set -e; for config in tia tia_core $(filter-out tia_core,$(LEAVES)) tia_layout; do \
+	@set -e; for config in tia tia_core $(DRAWN); do \
 	  $(SIGNOFF) run signoff/$$config.toml $(JOBS) || [ $$? -eq 1 ]; \
 	done
 	$(PYTHON) tools/datasheet.py

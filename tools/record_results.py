@@ -122,6 +122,8 @@ def main():
     parser.add_argument("--schematic", nargs="*", default=[],
                         help="spec/values.csv of each corner run on the schematic")
     parser.add_argument("--mc", help="summary of make mc, as written by tools/mismatch.py")
+    parser.add_argument("--drawn", nargs="*", default=[],
+                        help="CONFIG=spec/values.csv of each drawn block's whole run")
     args = parser.parse_args()
 
     corners = locked_corners()
@@ -147,6 +149,29 @@ def main():
     ]
     lines += table(read_values([args.run]), corners)
     section = 2
+
+    if args.drawn:
+        lines += [
+            "",
+            f"{section}. Drawn blocks and the whole drawn top",
+            "------------------------------------------",
+            "",
+            "Each drawn block has a configuration of its own, whose rows run on that",
+            "block alone, and the whole drawn top has one whose function row runs",
+            "the whole extracted TIA. The figures below come from whole runs of",
+            f"these at commit {commit_name()}:",
+            "",
+        ]
+        paths = []
+        for entry in args.drawn:
+            name, _, path = entry.partition("=")
+            if not path:
+                raise SystemExit(f"{entry!r} is not CONFIG=values.csv")
+            lines.append(f"- ``signoff run signoff/{name}.toml``")
+            paths.append(path)
+        lines.append("")
+        lines += table(read_values(paths), corners)
+        section += 1
 
     if args.crossings:
         crossing_rows = read_values(args.crossings)
