@@ -258,3 +258,66 @@ in ``doc/results.rst``, with the core extracted from its layout.
      - The README and the netlist comments describe stage 2 and gmf as
        source-coupled pairs whose halves act as common-source stages.
      - None needed.
+
+4. Findings on the drawn core and the model
+-------------------------------------------
+
+The drawn core and the model were read once more as netlists, layout and
+waveforms, and four findings were raised, numbered D1 to D4. The table gives
+each with the change it led to and the test or run that covers it. Figures
+come from the whole runs at commit ad1b0a9 recorded in ``doc/results.rst``,
+with every block extracted from its layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - D1
+     - medium
+     - Only the core was drawn. Rf and Cf, which set the transimpedance, its
+       pole and the balance of the two sides, and the bias ran as schematic
+       with estimated wire loads, and no top cell existed, so there was no
+       DRC or LVS of the whole and no LEF.
+     - The bias, the feedback network and the top cell ``tia`` are drawn by
+       ``layout/tia_bias.py``, ``layout/tia_feedback.py`` and
+       ``layout/tia.py``, and Magic writes the LEF of the top. The top's
+       wire capacitance is generated into ``benches/top_wires.spice`` for
+       the benches that open the top level, and the benches that instantiate
+       ``tia`` run the whole extracted top. Drawing the feedback network
+       showed 0.35 pF of plate overlap beside the MIM units, which
+       ``doc/failure-cf-extracted-overlap.rst`` describes.
+     - ``signoff run`` of ``signoff/tia.toml`` with every block extracted,
+       and of ``signoff/tia_bias.toml``, ``signoff/tia_feedback.toml`` and
+       ``signoff/tia_layout.toml`` (DRC, LVS, LEF, the function row on the
+       whole extracted top, worst 1.577 dB at ff_cold, and the planted fault
+       ``outputs_crossed``), all SIGNOFF PASS.
+   * - D2
+     - medium
+     - Mismatch was sampled at tt only.
+     - ``make mc`` runs offset_l, small_h and loop_h over the same 30 fixed
+       seeds at every corner, and ``tools/mismatch.py`` writes the offset,
+       the settled output common mode, the supply current, bw_h and
+       pm_diff_h of each corner into ``doc/mismatch.csv``.
+     - MC_FIGURES
+   * - D3
+     - low
+     - ``make typ`` ran its range's benches one after another.
+     - ``make typ`` runs them in one ``signoff sim`` call, which shares the
+       cores.
+     - ``make typ RANGE=L`` on a fresh clone.
+   * - D4
+     - low
+     - The model drew no supply current, so a receiver simulated on it showed
+       no power and no EN dependence of it.
+     - ``model/tia.va`` draws a supply current from VDD to VSS, gated by EN,
+       whose value the model bench fits at each corner from the transistor
+       core with its bias.
+     - Own row model_idd, the model's supply current with EN high within 2 %
+       of the transistors' at every corner (at most 0.0029 %, ff_hot). The
+       model bench prints both currents with EN low too, and pytest runs the
+       model on a known netlist with EN high and low.

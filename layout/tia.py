@@ -8,7 +8,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import TEXT, Canvas, render, snap, stack  # noqa: E402
+from draw import TEXT, Canvas, render, stack  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Floorplan (um, in the core's own frame)
@@ -18,39 +18,41 @@ from draw import TEXT, Canvas, render, snap, stack  # noqa: E402
 # routing channel, and the bias below its left half. VSS, VDD and EN rise on
 # met4 along the left side, the differential pairs run on met5, and the
 # pins are at the cell's edge.
-CORE_LEFT   = -80.325   # the core's own frame
+CORE_LEFT   = -80.325     # the core's own frame
 CORE_BOTTOM = -136.88
-CHANNEL    = 8.0        # core top to feedback bottom
-BIAS_GAP   = 2.0        # core bottom to bias top
-W5         = 1.6        # met5 width, also its spacing
-W4         = 0.6        # met4 signal width
-STRAP      = 1.6        # met4 supply width
+CHANNEL     = 8.0         # core top to feedback bottom
+BIAS_GAP    = 2.0         # core bottom to bias top
+W5          = 1.6         # met5 width, also its spacing
+W4          = 0.6         # met4 signal width
+STRAP       = 1.6         # met4 supply width
 
-X_VSS      = -90.8      # risers, outermost first
-X_VDD      = -88.2
-X_EN       = -85.6
-X_BIAS     = -84.0      # bias left edge, its port stubs run out to the cell edge
-EDGE_LEFT  = -91.8
-EDGE_RIGHT = 76.0
+X_VSS       = -90.8       # risers, outermost first
+X_VDD       = -88.2
+X_EN        = -85.6
+X_BIAS      = -84.0       # bias left edge, its port stubs run out to the cell edge
+EDGE_LEFT   = -91.8
+EDGE_RIGHT  = 76.0
 
-Y_VDD_STRAP = 1.6       # channel straps, over the core's top edge
+Y_VDD_STRAP = 1.6         # straps in the channel
 Y_VSS_STRAP = 4.0
+Y_VDD_RAIL  = -1.115      # core's VDD rail, tapped up to its strap
+VDD_TAPS    = [-45.0, -5.0, 40.0]
 
 # landing points on the core's met2 rails, clear of its met3 and met4
 LAND = {
-    "INP":  (-5.1, -15.34), "INN":  (5.1, -39.58),
-    "EN":   (-48.0, -12.14), "IB_OTA": (0.0, -2.2),
-    "IB_CMFB": (-36.6, -119.76), "VCM": (-34.5, -104.12),
-    "VSS":  (-60.0, -91.265),
+    "INP":     (-5.1, -15.34),   "INN":  (5.1, -39.58),
+    "EN":      (-48.0, -12.14),  "IB_OTA": (0.0, -2.2),
+    "IB_CMFB": (-36.6, -119.76), "VCM":  (-34.5, -104.12),
+    "VSS":     (-60.0, -91.265),
 }
-VDD_TAPS = [-45.0, -5.0, 40.0]       # core VDD rail up to the channel strap
-Y_VDD_RAIL = -1.115
-Y_SNS_P, Y_SNS_N = -118.0, -114.6    # met5 runs of the sense branches
-X_SNS_P, X_SNS_N = -81.6, -83.4      # their drops left of the core
-Y_PORT_DROP = 6.4                    # feedback ports meet met5, above the straps
-Y_OUT_RAIL  = -46.22                 # core's output rails, met5 drops under the ports
+Y_PORT_DROP = 6.4         # feedback ports meet met5, above the straps
+Y_OUT_RAIL  = -46.22      # core's output rails, met5 drops under the ports
 Y_RNG       = 5.5
-BUMP_OUT_X  = 44.0
+Y_SNS_P     = -118.0      # met5 runs of the sense branches
+Y_SNS_N     = -114.6
+X_SNS_P     = -81.6       # their drops left of the core
+X_SNS_N     = -83.4
+BUMP_OUT_X  = 44.0        # detours that even out the pairs
 BUMP_SNS_X  = -22.0
 
 

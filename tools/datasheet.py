@@ -47,7 +47,8 @@ MODEL_FIGURES = ["zt_err_db", "im3_dbc", "noise_l_pa", "noise_h_pa", "hd3_l_dbc"
                  "ota_zero_mhz"]
 ACCURACY_KEYS = {"zt_db": "dB", "noise_pct": "%", "hd3_db": "dB"}
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-# signoff calls an extracted netlist layout in values.csv
+# signoff calls an extracted netlist layout in values.csv, and a run of kind
+# models that is not on the schematic configured
 NETLIST_WORDS = {"layout": "extracted"}
 
 
@@ -186,8 +187,8 @@ class Run:
         # the report holds no date, so the run is dated by its report file
         stamp = report_path.stat().st_mtime
         self.date = datetime.datetime.fromtimestamp(stamp).strftime("%Y-%m-%d %H:%M")
-        self.values = self.read_values(self.folder / "spec" / "values.csv")
         self.netlists = self.read_netlists(self.folder / "netlists")
+        self.values = self.read_values(self.folder / "spec" / "values.csv")
         self.changed = self.changed_inputs(report_path)
         self.cache = {}
 
@@ -213,6 +214,8 @@ class Run:
                 raise DatasheetError(f"{path}:{line}: unknown corner in {where!r}")
             kind = "sample" if " sample " in where else "statistic" if "," in where else "corner"
             netlist = NETLIST_WORDS.get(record["netlist"], record["netlist"])
+            if netlist == "configured" and "schematic" not in self.netlists.values():
+                netlist = "extracted"
             values.setdefault(record["row"], []).append(
                 {"where": where, "corner": corner, "kind": kind, "value": value,
                  "unit": record["unit"], "netlist": netlist})
@@ -272,7 +275,7 @@ class Run:
         if extracted:
             words.append(f"{', '.join(extracted)} extracted from the layout")
         if schematic:
-            words.append(f"{', '.join(schematic)} schematic with estimated wire loads")
+            words.append(f"{', '.join(schematic)} schematic")
         return " and ".join(words)
 
     def inputs_words(self):

@@ -12,8 +12,9 @@ virtual-ground inputs with current, and it delivers a differential voltage at a
 The TIA is a three-stage OTA with single Miller capacitor compensation, a
 feedforward output stage and an input feedforward pair (SMFFC), closed by a
 switched resistive feedback network. Each block is one hand-written SPICE
-subcircuit in `circuit/`. The core (OTA and CMFB) is drawn, and the bias and
-feedback network stay schematic with estimated wire loads.
+subcircuit in `circuit/`. Every block is drawn: the core (OTA and CMFB), the
+bias and the feedback network are leaf cells, and the top cell `tia` places
+and wires them.
 
 ```
             +----------------- Cf 8p ---------+--- Rf 20k ---+
@@ -33,12 +34,12 @@ The blocks are listed below with their ports.
 
 | Block | Ports | Content |
 |---|---|---|
-| `tia_bias` | VDD VSS EN IB_OTA IB_CMFB | LVT PMOS beta multiplier, start-up branch, EN clamps, 20 and 10 uA sinks |
+| `tia_bias` | VDD VSS EN IB_OTA IB_CMFB | LVT PMOS beta multiplier, start-up branch, EN clamps, 20 and 10 uA sinks, drawn in `layout/tia_bias.py` |
 | `tia_ota` | VDD VSS INP INN OUTP OUTN CMC IB EN | LVT PMOS input pair, stage 2 and gmf as source-coupled LVT NMOS pairs whose halves act as common-source stages, PMOS common-source output, LVT PMOS gmf1 pair into stage 2 through NMOS mirrors, MIM Miller capacitors with 220 ohm zero resistors |
 | `tia_cmfb` | VDD VSS OUTP OUTN VCM CMC IB EN | 100 kohm output sensing, LVT PMOS error amplifier, integrating CMC output |
-| `tia_feedback` | VDD VSS INP INN OUTP OUTN RNG | Rf 20 kohm, 4.9 kohm through an LVT TG at the virtual ground, Cf 8 pF |
+| `tia_feedback` | VDD VSS INP INN OUTP OUTN RNG | Rf 20 kohm, 4.9 kohm through an LVT TG at the virtual ground, Cf 8 pF as four MIM units, drawn in `layout/tia_feedback.py` |
 | `tia_core` | VDD VSS INP INN OUTP OUTN SNSP SNSN VCM IB_OTA IB_CMFB EN | OTA and CMFB, with separate CMFB sense ports, drawn in `layout/tia_core.py` |
-| `tia` | VDD VSS INP INN OUTP OUTN VCM EN RNG | top level |
+| `tia` | VDD VSS INP INN OUTP OUTN VCM EN RNG | top level, drawn in `layout/tia.py` |
 
 ## 2. Pins
 
@@ -53,91 +54,148 @@ The top cell `tia` has these pins.
 | EN | input | CMOS | high turns the TIA on, low collapses every bias |
 | RNG | input | CMOS | low selects range L (20 kohm), high selects range H (4 kohm) |
 
-Transimpedance is vout_diff / (iin_p - iin_n).
+Transimpedance is vout_diff / (iin_p - iin_n). The pins sit on the edges of
+the drawn top as below. INP and INN leave on metal 5 at the top edge, 20.2 um
+apart, over the feedback network. OUTN and OUTP leave on metal 5 at the left
+and right edges at the same height. VDD, EN and VSS are the bias's metal-2
+rails at the lower left edge, VCM is on metal 5 at the left edge and RNG on
+metal 3 at the right edge. `doc/datasheet.md` gives each pin's place.
 
 ## 3. Results
 
-The figures below come from three runs at commit c7a7d7b, which
-`doc/results.rst` records in full. The extracted columns are the whole run
-`signoff run signoff/tia.toml`, with the core extracted from its layout and the
-bias and feedback blocks as schematic with estimated wire loads. The schematic
-column is `make corners`, the same benches with the core as its schematic. The
-worst figure is taken over the five corners tt, ss_cold, ss_hot, ff_hot and
-ff_cold. Mismatch rows give the lower and upper bounds of 30 fixed-seed samples
-at tt. Rows after function are the project's own, from the design review.
-The two model rows, on the model fitted to the extracted core, come from the
-later whole run that `doc/datasheet.md` records, which gave every other row
-the same figures. The circuit has not changed since c7a7d7b. The datasheet
-gives every row at every corner with its curves.
+The figures below come from whole runs at commit ad1b0a9, which
+`doc/results.rst` records in full. Every block is extracted from its layout
+in `signoff run signoff/tia.toml` (SIGNOFF PASS): the benches that
+instantiate `tia` run the whole drawn top, and the loop benches, which open
+the top level, run the three drawn leaves with the top's extracted wire
+loads of `benches/top_wires.spice`. The worst figure is taken over the five
+corners tt, ss_cold, ss_hot, ff_hot and ff_cold. Mismatch rows give the lower
+and upper bounds of 30 fixed-seed samples at tt. Rows after offset_l are the
+project's own, from the design review.
 
-| Row | Bench | Limit | tt, schematic core | tt, extracted core | Worst, extracted core |
+| Row | Bench | Limit | tt | Worst |
+|---|---|---|---|---|
+| zt_l | small_l | 84 to 88 dBohm | 85.89 | 84.42 at ff_cold |
+| zt_h | small_h | 70 to 74 dBohm | 71.93 | 70.44 at ff_cold |
+| bw_l | small_l | at least 0.7 MHz | 0.9734 | 0.7506 at ss_hot |
+| bw_h | small_h | at least 3.5 MHz | 4.87 | 3.709 at ss_hot |
+| peak_l | small_l | at most 1.0 dB | 0 | 0 at every corner |
+| peak_h | small_h | at most 1.0 dB | 0 | 0 at every corner |
+| pm_diff_l | loop_l | at least 55 deg | 67.25 | 61.99 at ff_hot |
+| pm_diff_h | loop_h | at least 55 deg | 67.22 | 62 at ff_hot |
+| pm_cm_l | loop_l | at least 45 deg | 86.93 | 72.23 at ss_cold |
+| pm_cm_h | loop_h | at least 45 deg | 91.92 | 77.64 at ss_cold |
+| noise_l | noise_l | at most 4.0 pA/rtHz | 2.719 | 3.056 at ss_hot |
+| noise_h | noise_h | at most 5.5 pA/rtHz | 4.369 | 4.795 at ff_hot |
+| hd3_l | hd3_l | at most -55 dBc | -77.58 | -65.15 at ff_hot |
+| startup_l | startup_l | at most 3.0 us | 0.584 | 0.9281 at ss_cold |
+| startup_h | startup_h | at most 3.0 us | 0.5989 | 0.8403 at ss_cold |
+| bias_start | startup_l | at most 3.0 us | 0.0346 | 0.04592 at ss_hot |
+| power | startup_l | at most 3.0 mW | 2.752 | tt only |
+| function_tt | function | at most 2.0 dB | 0.1143 | tt only |
+| function | function | at most 2.0 dB | 0.1143 | 1.577 at ff_cold |
+| model_agreement | model | at most 0.5 dB | 0.01316 | 0.01484 at ff_hot |
+| im3_h (stretch) | model | at most -60 dBc | -88.38 | -77.44 at ff_hot |
+| offset_l (stretch) | offset_l | -60 to 60 mV | -21.66 / 21.94 | 30 samples at tt |
+| kick_vcm_l | loop_l | at most 1.0 us | 0.1386 | 0.1606 at ss_hot |
+| kick_vcm_h | loop_h | at most 1.0 us | 0.1528 | 0.1756 at ss_hot |
+| kick_idd_l | loop_l | at most 1.0 us | 0.04186 | 0.1061 at ss_cold |
+| kick_idd_h | loop_h | at most 1.0 us | 0.05047 | 0.06182 at ss_hot |
+| gain_margin_l | loop_l | at least 10 dB | 12.64 | 11.15 at ff_hot |
+| gain_margin_h | loop_h | at least 10 dB | 12.67 | 11.2 at ff_hot |
+| tail_vsd_ota | loop_l | at least 0.15 V | 0.4862 | 0.255 at ss_cold |
+| tail_vsd_cmfb | loop_l | at least 0.15 V | 0.5298 | 0.2881 at ss_cold |
+| tg_resistance | small_h | at most 100 ohm | 47.05 | 86 at ss_hot |
+| cm_static | small_l | 0.69 to 0.71 V | 0.7029 | 0.7055 at ff_hot |
+| cm_mismatch_l | offset_l | 0.68 to 0.72 V | 0.6968 / 0.7132 | 30 samples at tt |
+| cmc_current | loop_l | 5 to 35 uA | 17.91 | 14.6 at ss_cold |
+| model_idd | model | at most 2 % | 2.3e-05 | 0.0029 at ff_hot |
+
+Each drawn block and the whole drawn top also have a configuration of their
+own, run whole at the same commit, each ending SIGNOFF PASS. Their rows are
+below. The limits of ib_ota, rh_p and rh_n are the project's own: the bias
+must stay within 5 % of the span of 13.0 to 27.4 uA that the TIA was signed
+off with, and each side of the feedback network must hold range H's
+72 dBohm within the range of zt_h. The function row of `tia_layout` runs the
+whole extracted top and gives the same figures as in `tia`.
+
+| Configuration | Row | Bench | Limit | tt | Worst |
 |---|---|---|---|---|---|
-| zt_l | small_l | 84 to 88 dBohm | 85.91 | 85.91 | 84.39 at ff_cold |
-| zt_h | small_h | 70 to 74 dBohm | 71.97 | 71.97 | 70.4 at ff_cold |
-| bw_l | small_l | at least 0.7 MHz | 0.9715 | 0.9698 | 0.7432 at ss_hot |
-| bw_h | small_h | at least 3.5 MHz | 4.844 | 4.838 | 3.66 at ss_hot |
-| peak_l | small_l | at most 1.0 dB | 0 | 0 | 0 at every corner |
-| peak_h | small_h | at most 1.0 dB | 0 | 0 | 0 at every corner |
-| pm_diff_l | loop_l | at least 55 deg | 71.81 | 67.89 | 62.44 at ff_hot |
-| pm_diff_h | loop_h | at least 55 deg | 71.68 | 67.81 | 62.42 at ff_hot |
-| pm_cm_l | loop_l | at least 45 deg | 90.75 | 87.16 | 72.71 at ss_cold |
-| pm_cm_h | loop_h | at least 45 deg | 95.17 | 92.14 | 77.99 at ss_cold |
-| noise_l | noise_l | at most 4.0 pA/rtHz | 2.72 | 2.719 | 3.048 at ss_hot |
-| noise_h | noise_h | at most 5.5 pA/rtHz | 4.366 | 4.364 | 4.793 at ff_hot |
-| hd3_l | hd3_l | at most -55 dBc | -77.6 | -77.6 | -65.5 at ff_hot |
-| startup_l | startup_l | at most 3.0 us | 0.5613 | 0.5767 | 0.9123 at ss_cold |
-| startup_h | startup_h | at most 3.0 us | 0.577 | 0.5918 | 0.8253 at ss_cold |
-| bias_start | startup_l | at most 3.0 us | 0.0175 | 0.01757 | 0.02871 at ss_hot |
-| power | startup_l | at most 3.0 mW | 2.748 | 2.747 | tt only |
-| function_tt | function | at most 2.0 dB | 0.09026 | 0.09023 | tt only |
-| function | function | at most 2.0 dB | 0.09026 | 0.09023 | 1.611 at ff_cold |
-| model_agreement | model | at most 0.5 dB | not run | 0.0006101 | 0.001243 at ss_hot |
-| im3_h (stretch) | model | at most -60 dBc | not run | -88.42 | -77.72 at ff_hot |
-| offset_l (stretch) | offset_l | -60 to 60 mV | -28.52 / 25.36 | -27.26 / 28.1 | same, 30 samples at tt |
-| kick_vcm_l | loop_l | at most 1.0 us | 0.1404 | 0.1387 | 0.1603 at ss_hot |
-| kick_vcm_h | loop_h | at most 1.0 us | 0.1544 | 0.1529 | 0.1753 at ss_hot |
-| kick_idd_l | loop_l | at most 1.0 us | 0.04096 | 0.04185 | 0.1044 at ss_cold |
-| kick_idd_h | loop_h | at most 1.0 us | 0.0496 | 0.05065 | 0.06164 at ss_hot |
-| gain_margin_l | loop_l | at least 10 dB | 13.9 | 12.36 | 10.89 at ff_hot |
-| gain_margin_h | loop_h | at least 10 dB | 13.94 | 12.39 | 10.95 at ff_hot |
-| tail_vsd_ota | loop_l | at least 0.15 V | 0.4863 | 0.4863 | 0.2545 at ss_cold |
-| tail_vsd_cmfb | loop_l | at least 0.15 V | 0.5299 | 0.5299 | 0.288 at ss_cold |
-| tg_resistance | small_h | at most 100 ohm | 47.05 | 47.05 | 85.07 at ss_hot |
-| cm_static | small_l | 0.69 to 0.71 V | 0.7029 | 0.7029 | 0.7055 at ff_hot |
-| cm_mismatch_l | offset_l | 0.68 to 0.72 V | 0.6935 / 0.7117 | 0.6945 / 0.7122 | same, 30 samples at tt |
-| cmc_current | loop_l | 5 to 35 uA | 17.88 | 17.88 | 14.77 at ss_cold |
+| `signoff/tia_core.toml` | pm_cm_core | core_loop | at least 45 deg | 88.06 | 79.41 at ss_cold |
+| `signoff/tia_bias.toml` | ib_ota | bias | 12.3 to 28.8 uA | 19.35 | 12.85 at ss_cold |
+| `signoff/tia_feedback.toml` | rh_p | feedback_h | 70 to 74 dBohm | 71.99 | 70.48 at ff_cold |
+| `signoff/tia_feedback.toml` | rh_n | feedback_h | 70 to 74 dBohm | 71.99 | 70.48 at ff_cold |
+| `signoff/tia_layout.toml` | function | function | at most 2.0 dB | 0.1143 | 1.577 at ff_cold |
 
-The drawn core alone is signed off by `signoff run signoff/tia_core.toml`
-(SIGNOFF PASS). Its own row pm_cm_core, the CMFB loop's phase margin with an
-ideal feedback network and fixture, read at least 79.4 degrees over the five
-corners (worst at ss_cold) on the extracted core in `make post`.
+MISMATCH_PARAGRAPH
 
-`make crossings` ran every bench on the extracted core at the supply ends that
-no corner holds (ss at 1.9 V, ff at 1.7 V) and at slow transistors with low R
-and C at -40 C and fast ones with high R and C at 85 C. Every row held there,
-as recorded in `doc/results.rst`, with zt_l at 84.25 dBohm at the slow, low-RC,
-cold crossing as the smallest margin. The power row, which the specification
-states at tt alone, read 3.47 mW at ff_hot and 1.7 V and 3.17 mW at fast,
-high-RC and hot.
+CROSSINGS_PARAGRAPH
 
 ## 4. Layout
 
-The core is drawn by `layout/tia_core.py`, one klayout.db script that writes
-`build/layout/tia_core.gds` and the picture below. The cell is 153.7 by
-136.9 um. The input pair is interdigitated ABBA in two-finger units with a
-dummy finger at each end. The stage-1 loads, their degeneration resistors and
-the Miller capacitors with their zero resistors are mirrored about the pair's
-axis. The two 100 kohm sense resistors of the CMFB are ten interleaved
-pieces each with a dummy at both ends. Every port is labelled on metal 2 in
-the top cell.
+The top cell `tia` is 167.8 by 258.7 um, 0.0434 mm2, drawn by
+`layout/tia.py`, which places the GDS of the three leaves and wires them. The
+feedback network sits above the core over a channel of 8 um, and the bias
+below the core's left half. The differential pairs run on metal 5 as pairs of
+equal length, and the script checks each pair's lengths: where one side has
+the shorter way (INP's rail lies above INN's, OUTN is nearer its pin and the
+sense ports than OUTP), its wire takes a detour. VSS, VDD and EN rise on
+metal 4 along the left side from the bias's pins, two metal-4 straps in the
+channel take VDD and VSS to the feedback network and the core's VDD rail,
+and VSS reaches the core's ground rail on metal 5.
+
+![Layout of tia](doc/layout_tia.png)
+
+The cells have these areas, from the whole runs of their configurations.
+
+| Cell | Script | Size (um) | Area (um2) |
+|---|---|---|---|
+| `tia` | `layout/tia.py` | 167.8 by 258.7 | 43407 |
+| `tia_core` | `layout/tia_core.py` | 153.7 by 136.9 | 21040 |
+| `tia_feedback` | `layout/tia_feedback.py` | 142.9 by 78.1 | 11155 |
+| `tia_bias` | `layout/tia_bias.py` | 44.3 by 33.7 | 1492 |
+
+In the core, the input pair is interdigitated ABBA in two-finger units with
+a dummy finger at each end. The stage-1 loads, their degeneration resistors
+and the Miller capacitors with their zero resistors are mirrored about the
+pair's axis. The two 100 kohm sense resistors of the CMFB are ten
+interleaved pieces each with a dummy at both ends.
 
 ![Layout of tia_core](doc/layout.png)
 
-`make layout` runs the DRC of the kit's KLayout deck and of Magic's full
-rules, which find no violation, and the LVS of Magic and netgen, which matches
-59 devices and 12 ports. The extraction is capacitance only. The planted fault
-`miller_via_missing` leaves out the via from one Miller capacitor's bottom
-plate to OUTN, and the LVS of `signoff/tia_core.toml` must catch it.
+In the bias, xp1 and xp2 (1:4) share one common-centroid row, xp2's eight
+fingers on both sides of xp1's two, with a dummy finger at each island's
+end. Rs is four straight pieces in series with a dummy strip on each side,
+and the mirror units stand in one row with a dummy unit at each end. The
+P band has an n-tap strip on both sides of its 14 um fingers.
+
+![Layout of tia_bias](doc/layout_tia_bias.png)
+
+In the feedback network, Rf of both sides is twelve straight pieces a side,
+interleaved A and B with a dummy at both ends, and the range-H branches are
+four pieces a side in their own interleaved group. Cf of each side is four
+MIM units of 30.75 um in one common-centroid array of two rows (ABBA over
+BAAB), top plates on the inputs and bottom plates on the outputs. Magic
+adds about 0.35 pF of plate overlap beside the MIM devices, so the units are
+smaller than 8 pF in the schematic and the extracted Cf is 7.98 pF
+(`doc/failure-cf-extracted-overlap.rst`). The two TGs are mirrored about the
+cell's centre line.
+
+![Layout of tia_feedback](doc/layout_tia_feedback.png)
+
+`make layout` draws every cell, writes the LEF of `tia` with Magic
+(`build/layout/tia.lef`, not committed) and runs the DRC and LVS of every
+drawn cell. The DRC of the kit's KLayout deck and of Magic's full rules finds
+no violation in any cell, and the LVS of Magic and netgen matches each: 59
+devices and 12 ports in the core, 123 devices and 9 ports in the whole top.
+signoff's LEF check of `signoff/tia_layout.toml` finds the LEF's size, pins
+and cover right. Extraction is capacitance only. The planted faults must
+each fail a check: `miller_via_missing` leaves out a via of the core (lvs of
+`signoff/tia_core.toml`), `outputs_crossed` takes each output of the
+feedback network to the other side's core rail (lvs of
+`signoff/tia_layout.toml`), and `bias_no_startup` and `cf_on_switch_node`
+change the schematic and the drawing of the bias and of the feedback network
+together (rows bias_start and model_agreement of `signoff/tia.toml`).
 
 ## 5. Behavioural model
 
@@ -158,16 +216,19 @@ the core for the cubic, and the feedback network's admittances in both
 ranges. It then runs the model and the transistor TIA side by side in the
 bench fixture. The model's transimpedance must lie within 0.5 dB of the
 transistors' from 10 kHz to the -3 dB frequency (row model_agreement), and
-the model carries the two-tone record of the stretch row im3_h. The model's
+the model carries the two-tone record of the stretch row im3_h. The model
+also draws the supply current, gated by EN and fitted at each corner, which
+must lie within 2 % of the transistors' with EN high (row model_idd). The
+model's
 noise and HD3 are compared with the transistor benches in section 8 of
 `doc/datasheet.md`, against the accuracy stated in `model/accuracy.toml`.
 `make model` compiles the model into `build/model/tia.osdi` and runs the
 bench at tt.
 
 The planted fault `cf_on_switch_node` connects each feedback capacitor to
-the node between the range-H resistor and its transmission gate. The model,
-which keeps Cf across Rf in both ranges, cannot follow it, so
-model_agreement must fail.
+the node between the range-H resistor and its transmission gate, in the
+schematic and in the drawing. The model, which keeps Cf across Rf in both
+ranges, cannot follow it, so model_agreement must fail.
 
 ## 6. Set-up
 
@@ -182,17 +243,17 @@ The project needs these tools, which it does not install:
   another Python that has it.
 
 On a fresh machine these two commands do all the set-up. The first installs
-the Python packages of `requirements.txt`, draws the core and runs the main
-job, range L at tt. The second runs the tests.
+the Python packages of `requirements.txt`, draws every cell and runs the main
+job, range L at tt, in one `signoff sim` call. The second runs the tests.
 
 ```
 make typ RANGE=L
 .ci/run
 ```
 
-`.ci/run` installs the Python packages and calls `make test`, which draws the
-core, runs pytest on the measurement package, then `signoff run` on each
-configuration in `signoff/`, and prints `signoff/pending`.
+`.ci/run` installs the Python packages and calls `make test`, which draws
+every cell and writes the LEF of the top, runs pytest, then `signoff run` on
+each configuration in `signoff/`, and prints `signoff/pending`.
 
 ## 7. Make targets
 
@@ -202,16 +263,17 @@ each missed row and fail only on a crash or an unmeasured row, because
 
 | Target | Action |
 |---|---|
-| `make typ RANGE=L` | small_l, loop_l, noise_l, hd3_l and startup_l at tt |
-| `make typ RANGE=H` | small_h, loop_h, noise_h and startup_h at tt |
-| `make layout` | draws the core, then its DRC and LVS |
-| `make corners` | every bench at the five corners with the core as schematic |
-| `make post` | every bench at the five corners on the extracted core, and core_loop |
+| `make typ RANGE=L` | small_l, loop_l, noise_l, hd3_l and startup_l at tt, in one call |
+| `make typ RANGE=H` | small_h, loop_h, noise_h and startup_h at tt, in one call |
+| `make layout` | draws every cell and the LEF of the top, then the DRC and LVS of each |
+| `make wires` | extracts the top and its leaves and regenerates `benches/top_wires.spice` |
+| `make corners` | every bench at the five corners with every block as schematic |
+| `make post` | every bench at the five corners, extracted, and core_loop |
 | `make crossings` | every bench at the supply crossings and at passives against transistors |
-| `make mc` | offset_l over 30 fixed-seed mismatch samples |
-| `make test` | pytest, whole sign-off of both configurations, pending list |
-| `make record` | whole sign-off, then `doc/results.rst` with the last crossings and corners |
-| `make datasheet` | whole sign-off of both configurations, then `doc/datasheet.md` and its plots |
+| `make mc` | offset_l, small_h and loop_h over 30 fixed seeds at each corner, into `doc/mismatch.csv` |
+| `make test` | pytest, whole sign-off of every configuration, pending list |
+| `make record` | whole runs of the TIA and of the drawn blocks, then `doc/results.rst` with the last crossings, corners and mismatch |
+| `make datasheet` | whole runs of every configuration, then `doc/datasheet.md` and its plots |
 | `make model` | compiles the model, then fits it and compares it with the transistors at tt |
 
 ## 8. Repository
@@ -222,13 +284,13 @@ The files are laid out as follows.
 |---|---|
 | `circuit/` | one SPICE subcircuit a block |
 | `model/` | Verilog-A model of the TIA and its stated accuracy |
-| `layout/` | drawing script of the core |
-| `benches/` | ngspice decks, their fixture, the post-measurement scripts, the expected supply currents and the crossing corners |
+| `layout/` | one drawing script a cell and the primitives that they share (`draw.py`) |
+| `benches/` | ngspice decks, their fixture, the post-measurement scripts, the expected supply currents, the crossing corners and the top's generated wire loads |
 | `tiameas/` | measurement package (loop gain and margins, bandwidth, spectra, settling, noise, parameter fits of the model) |
 | `tests/` | pytest of the measurement package, the model and the datasheet generator, its inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `signoff/` | sign-off configurations of the TIA and of the drawn core, the locked limits and the pending list |
-| `tools/` | generators of `doc/results.rst` and of `doc/datasheet.md`, with the datasheet's template |
-| `doc/` | design review, recorded results, the layout picture and notes on design failures |
+| `signoff/` | sign-off configurations of the TIA, of each drawn block and of the whole drawn top, the locked limits and the pending list |
+| `tools/` | generators of `doc/results.rst`, `doc/datasheet.md` (with its template), `doc/mismatch.csv` and `benches/top_wires.spice` |
+| `doc/` | design review, recorded results and mismatch, the layout pictures and notes on design failures |
 
 The test inputs are kept in files, in one folder of `tests/cases/` for each
 test module. Decks, listings and small ngspice outputs, good and garbled, are
@@ -247,9 +309,10 @@ the spectrum and figure tests rebuild their records byte for byte, and
 
 ## 9. Open parts
 
-`signoff/pending` is empty. Every row of the specification, the model, both
-circuit faults, the layout fault and the datasheet are built, and the whole
-runs of both configurations end SIGNOFF PASS. The stretch rows are met:
-im3_h at -77.7 dBc at ff_hot on the model, and offset_l at -27.3 and
-+28.1 mV (3 sigma of 30 samples) on the extracted core. The DC-offset servo
-and the I/Q pair of later work are not part of this design.
+`signoff/pending` is empty. Every row of the specification, the model, the
+drawn leaves and top with its LEF, every planted fault and the datasheet are
+built, and the whole runs of all five configurations end SIGNOFF PASS. The
+stretch rows are met: im3_h at -77.44 dBc at ff_hot on the model, and
+offset_l at -21.66 and +21.94 mV (3 sigma of 30 samples at tt) on the whole
+extracted top. The DC-offset calibration of the plan's section 8.2 is not
+built yet.
