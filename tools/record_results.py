@@ -21,6 +21,21 @@ def locked_corners():
     return [corner["name"] for corner in limits["corner"]]
 
 
+def netlist_word(values_csv):
+    """signoff calls a figure layout in an analog run and configured in a
+    run of kind models that is not on the schematic. Either is extracted
+    when the run's netlists folder holds no schematic."""
+    folder = values_csv.parent.parent / "netlists"
+    extracted = folder.is_dir() and not any(".schematic" in path.name
+                                            for path in folder.glob("*.spice"))
+
+    def word(text):
+        if text == "layout" or (text == "configured" and extracted):
+            return "extracted"
+        return text
+    return word
+
+
 def read_values(paths):
     """Rows in first-seen order, each {unit, netlist, values: {where:
     [text]}}. Mismatch runs ('tt, 3sigma of 30 samples', 'tt sample 7')
@@ -29,11 +44,12 @@ def read_values(paths):
     rows = {}
     samples = {}
     for path in paths:
+        word = netlist_word(Path(path))
         with open(path, newline="") as handle:
             for record in csv.DictReader(handle):
                 row = rows.setdefault(record["row"], {"unit": record["unit"],
                                                       "netlist": set(), "values": {}})
-                row["netlist"].add(record["netlist"])
+                row["netlist"].add(word(record["netlist"]))
                 where = record["where"]
                 if " sample " in where:
                     corner = where.split(" sample ")[0]
