@@ -805,28 +805,34 @@ def model_rows_table(run, model, rows):
 # Layout
 # ---------------------------------------------------------------------------
 
-def layout_size(core_run, gds):
-    """Width and height of the core in um from the bounding box of its
-    GDS, which must hold the area that the core's run reports."""
+def read_gds(gds):
+    """Layout of a GDS and its one top cell."""
     try:
         import klayout.db as db
     except ImportError as error:
-        raise DatasheetError("the klayout module is needed for the size of the core") from error
+        raise DatasheetError(f"the klayout module is needed to read {gds}") from error
     if not Path(gds).is_file():
-        raise DatasheetError(f"{gds}: no GDS of the core")
+        raise DatasheetError(f"{gds}: no GDS")
     layout = db.Layout()
     layout.read(str(gds))
     tops = list(layout.top_cells())
     if len(tops) != 1:
         raise DatasheetError(f"{gds}: {len(tops)} top cells")
-    box = tops[0].dbbox()
-    area = core_run.report.get("figures", {}).get(f"{tops[0].name}.area_um2")
+    return layout, tops[0]
+
+
+def layout_size(run, gds):
+    """Width and height of a cell in um from the bounding box of its GDS,
+    which must hold the area that its run reports."""
+    _, top = read_gds(gds)
+    box = top.dbbox()
+    area = run.report.get("figures", {}).get(f"{top.name}.area_um2")
     if not isinstance(area, (int, float)):
-        raise DatasheetError(f"{core_run.folder / 'report.json'}: no area of {tops[0].name}")
+        raise DatasheetError(f"{run.folder / 'report.json'}: no area of {top.name}")
     if abs(box.width() * box.height() / area - 1) > 0.01:
         raise DatasheetError(f"{gds}: {box.width():.1f} by {box.height():.1f} um does not "
-                             f"give the {area:.0f} um2 of the core's run")
-    return tops[0].name, box.width(), box.height()
+                             f"give the {area:.0f} um2 of run {run.config.name}")
+    return top.name, box.width(), box.height()
 
 
 def check_status(runs):
@@ -868,15 +874,7 @@ def cell_areas(runs):
 def pin_table(gds):
     """Each pin label of the top cell with its metal, the edge that it sits
     on and its place from the cell's lower left corner."""
-    try:
-        import klayout.db as db
-    except ImportError as error:
-        raise DatasheetError("the klayout module is needed for the pins of the top") from error
-    if not Path(gds).is_file():
-        raise DatasheetError(f"{gds}: no GDS of the top")
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.top_cells()[0]
+    layout, top = read_gds(gds)
     box = top.dbbox()
     metals = {68: "met1", 69: "met2", 70: "met3", 71: "met4", 72: "met5"}
     pins = []
