@@ -252,7 +252,7 @@ finger at each island's end, Rs is four straight pieces with a dummy strip
 on each side, and the mirror units stand in one row with a dummy unit at
 each end. In the feedback network, the pieces of Rf of both sides are
 interleaved with dummies at both ends, and so are those of the range-H
-branches, and the eight 2 pF MIM units of the two Cf sit in one
+branches, and the eight 30.75 um MIM units of the two Cf sit in one
 common-centroid array with the bottom plates on the outputs.
 
 ## 10. What is still open
