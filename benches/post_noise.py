@@ -43,8 +43,6 @@ def measure(folder):
     netlist = folder / "cells.spice"
     if netlist.is_file() and re.search(r"^\.subckt\s+tia\s", netlist.read_text(), re.M | re.I):
         flat = feedback_devices(netlist.read_text())
-        if not flat:
-            raise MeasureError("no feedback devices found in the drawn top")
 
     def in_feedback(name):
         match = FLAT.match(name)

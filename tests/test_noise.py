@@ -193,3 +193,10 @@ def test_feedback_finder_needs_the_top():
 
     with pytest.raises(MeasureError, match="no instances"):
         feedback_devices(".subckt other a b\nX1 a b sky130_fd_pr__res_high_po_1p41\n.ends\n")
+
+
+def test_hierarchical_top_has_no_flat_feedback_devices():
+    from tiameas.noise import feedback_devices
+
+    text = ".subckt tia VDD VSS INP INN OUTP OUTN VCM EN RNG\nxfb VDD VSS INP INN OUTP OUTN RNG tia_feedback\n.ends\n"
+    assert feedback_devices(text) == set()

@@ -65,7 +65,8 @@ def contributions(text):
 
 
 def feedback_devices(netlist, top="tia"):
-    """Instances of the feedback network in a flat extraction of the top:
+    """Instances of the feedback network in a flat extraction of the top,
+    none where the top is the hierarchical schematic:
     every chain of poly resistors in series from an output to an input or
     to a range switch node, and the switches on those nodes. Nets are told
     by name: OUTP, OUTN, INP, INN, and the switch nodes that the schematic
@@ -84,6 +85,8 @@ def feedback_devices(netlist, top="tia"):
             lines.append([field.lower() for field in fields])
     if not lines:
         raise MeasureError(f"no instances of subcircuit {top} in the netlist")
+    if not any("sky130_fd_pr__" in " ".join(fields) for fields in lines):
+        return set()
     switches = {"xfb_midp", "xfb_midn"}
     ends = {"inp", "inn"} | switches
     resistors, found = {}, set()
