@@ -303,7 +303,12 @@ with every block extracted from its layout.
        seeds at every corner, and ``tools/mismatch.py`` writes the offset,
        the settled output common mode, the supply current, bw_h and
        pm_diff_h of each corner into ``doc/mismatch.csv``.
-     - MC_FIGURES
+     - ``make mc`` at commit c51d82d on the whole extracted top, recorded in
+       ``doc/results.rst``: offset 3 sigma at most 25.8 mV (ss_hot), output
+       common mode 0.6951 to 0.7155 V over all corners, supply current
+       spread 3.4 to 5.5 %, bw_h at least 3.688 MHz (ss_hot) and pm_diff_h
+       at least 58.11 deg (ff_cold) over every sample. The datasheet gives
+       the figures of each corner.
    * - D3
      - low
      - ``make typ`` ran its range's benches one after another.

@@ -127,9 +127,30 @@ whole extracted top and gives the same figures as in `tia`.
 | `signoff/tia_feedback.toml` | rh_n | feedback_h | 70 to 74 dBohm | 71.99 | 70.48 at ff_cold |
 | `signoff/tia_layout.toml` | function | function | at most 2.0 dB | 0.1143 | 1.577 at ff_cold |
 
-MISMATCH_PARAGRAPH
+`make mc` ran offset_l, small_h and loop_h over the same 30 fixed seeds at
+every corner on the whole extracted top, at commit c51d82d
+(`doc/mismatch.csv`). The table gives the output offset (3 sigma bounds), the
+settled output common mode, the supply current with its spread, and the
+least bw_h and pm_diff_h of the samples.
 
-CROSSINGS_PARAGRAPH
+| Corner | Offset (mV) | Common mode (V) | Supply (mA) | Spread (%) | Least bw_h (MHz) | Least pm_diff_h (deg) |
+|---|---|---|---|---|---|---|
+| tt | -21.66 to 21.94 | 0.6968 to 0.7132 | 1.533 | 4.2 | 4.844 | 63.94 |
+| ss_cold | -22.44 to 22.61 | 0.6951 to 0.7117 | 0.967 | 5.5 | 3.878 | 69.02 |
+| ss_hot | -25.43 to 25.77 | 0.6967 to 0.7132 | 1.340 | 3.9 | 3.688 | 67.87 |
+| ff_hot | -20.88 to 21.07 | 0.6995 to 0.7155 | 2.258 | 3.4 | 6.208 | 60.02 |
+| ff_cold | -17.64 to 17.83 | 0.6966 to 0.7129 | 1.678 | 4.7 | 6.548 | 58.11 |
+
+Every sample met the offset, common-mode, bw_h and pm_diff_h limits at every
+corner.
+
+`make crossings` ran every bench on the whole extracted TIA at the supply
+ends that no corner holds (ss at 1.9 V, ff at 1.7 V) and at slow transistors
+with low R and C at -40 C and fast ones with high R and C at 85 C, at commit
+c51d82d. Every row held there, as recorded in `doc/results.rst`, with zt_l
+at 84.29 dBohm at the slow, low-RC, cold crossing as the smallest margin.
+The power row, which the specification states at tt alone, read 3.50 mW at
+ff_hot and 1.7 V and 3.21 mW at fast, high-RC and hot.
 
 ## 4. Layout
 
