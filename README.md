@@ -141,8 +141,8 @@ least bw_h and pm_diff_h of the samples.
 | ff_hot | -20.88 to 21.07 | 0.6995 to 0.7155 | 2.258 | 3.4 | 6.208 | 60.02 |
 | ff_cold | -17.64 to 17.83 | 0.6966 to 0.7129 | 1.678 | 4.7 | 6.548 | 58.11 |
 
-Every sample met the offset, common-mode, bw_h and pm_diff_h limits at every
-corner.
+At every corner the 3 sigma offset is within the 60 mV of offset_l, and the
+common mode, bw_h and pm_diff_h of every sample within their limits.
 
 `make crossings` ran every bench on the whole extracted TIA at the supply
 ends that no corner holds (ss at 1.9 V, ff at 1.7 V) and at slow transistors
