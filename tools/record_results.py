@@ -205,8 +205,9 @@ def main():
             "range. Each bench was run once at the remaining crossings by",
             "``make crossings``, which calls",
             "``signoff sim signoff/tia.toml BENCH --corner CORNER --at vdd=V`` for",
-            "every bench, at the same commit, on the extracted TIA. The power row",
-            "is printed there too, although the specification states it at tt alone.",
+            "every bench, with the circuit and layout of the run above, on the",
+            "extracted TIA. The power row is printed there too, although the",
+            "specification states it at tt alone.",
             "",
         ]
         lines += table(crossing_rows, columns)
@@ -221,8 +222,8 @@ def main():
             "For comparison, ``make corners`` ran every bench at the five corners",
             "with every block as its schematic",
             "(``signoff sim signoff/tia.toml BENCH --corner CORNER --schematic``),",
-            "at the same commit. The benches that open the top level keep the",
-            "top's extracted wire loads there, and the others have none.",
+            "with the circuit of the run above. The benches that open the top level",
+            "keep the top's extracted wire loads there, and the others have none.",
             "",
         ]
         lines += table(read_values(args.schematic), corners)
