@@ -1080,8 +1080,8 @@ def build(args):
             "bound of their statistic, or the least and greatest of their samples, at tt. A "
             "row marked open stands in the pending list and is shown with the figure that the "
             "run gave. The netlist column is the word of values.csv, in which signoff calls a "
-            "figure schematic while any block of its bench is schematic. The core of "
-            f"{run.config.name} is {'extracted' if run.label() == 'extracted' else 'schematic'}, "
+            "figure schematic while any block of its bench is schematic. The blocks of "
+            f"{run.config.name} are {'extracted' if run.label() == 'extracted' else 'schematic'}, "
             "so its transistor figures are labelled "
             f"{run.label()} elsewhere in this datasheet. Rows of the model are marked model."),
         "enable_table": enable_table(run),
