@@ -265,7 +265,7 @@ in ``doc/results.rst``, with the core extracted from its layout.
 The drawn core and the model were read once more as netlists, layout and
 waveforms, and four findings were raised, numbered D1 to D4. The table gives
 each with the change it led to and the test or run that covers it. Figures
-come from the whole runs at commit ad1b0a9 recorded in ``doc/results.rst``,
+come from the whole runs at commit 8216ce6 recorded in ``doc/results.rst``,
 with every block extracted from its layout.
 
 .. list-table::

@@ -63,7 +63,7 @@ metal 3 at the right edge. `doc/datasheet.md` gives each pin's place.
 
 ## 3. Results
 
-The figures below come from whole runs at commit ad1b0a9, which
+The figures below come from whole runs at commit 8216ce6, which
 `doc/results.rst` records in full. Every block is extracted from its layout
 in `signoff run signoff/tia.toml` (SIGNOFF PASS): the benches that
 instantiate `tia` run the whole drawn top, and the loop benches, which open
@@ -146,8 +146,8 @@ common mode, bw_h and pm_diff_h of every sample within their limits.
 
 `make crossings` ran every bench on the whole extracted TIA at the supply
 ends that no corner holds (ss at 1.9 V, ff at 1.7 V) and at slow transistors
-with low R and C at -40 C and fast ones with high R and C at 85 C, at commit
-c51d82d. Every row held there, as recorded in `doc/results.rst`, with zt_l
+with low R and C at -40 C and fast ones with high R and C at 85 C, with the
+same circuit and layout. Every row held there, as recorded in `doc/results.rst`, with zt_l
 at 84.29 dBohm at the slow, low-RC, cold crossing as the smallest margin.
 The power row, which the specification states at tt alone, read 3.50 mW at
 ff_hot and 1.7 V and 3.21 mW at fast, high-RC and hot.
