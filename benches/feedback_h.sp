@@ -8,10 +8,11 @@ feedback_h    range-H resistance of each side of the feedback alone
 
 vsup vdd 0 {vdd}
 
-* RNG is the supply times sel, so a sweep of sel from 0 to 1 steps from
-* range L to range H
+* RNG is the supply times sel, through the fixture's 500 ohm, so a sweep of
+* sel from 0 to 1 steps from range L to range H
 vsel sel 0 0
-erng rng 0 sel 0 {vdd}
+erng rng_drive 0 sel 0 {vdd}
+rrng rng_drive rng 500
 
 * inputs held at the OTA's input level, outputs 50 mV either side of it
 vinp inp  0 0.7

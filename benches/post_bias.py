@@ -26,8 +26,12 @@ def measure(folder):
     for name in ("ib_ota", "ib_cmfb"):
         current = data[name][tail]
         mean = float(np.mean(current))
-        if mean > 0 and np.ptp(current) > SETTLED * mean:
-            print(f"{name}: still moving at the end of the record", file=sys.stderr)
+        if not np.all(np.isfinite(current)) or mean <= 0:
+            raise MeasureError(f"{name}: {mean:g} A is no current into its load")
+        # an unsettled reference has no figure of its own
+        if np.ptp(current) > SETTLED * mean:
+            raise MeasureError(f"{name}: still moving by {np.ptp(current) / mean:.2%} "
+                               f"at the end of the record")
         bench.emit(f"{name}_ua", mean * 1e6)
     bench.emit("idd_ua", float(np.mean(data["idd"][tail])) * 1e6)
 

@@ -119,6 +119,10 @@ def stack(c, low, high, x1, y1, x2, y2):
         assert c.cuts(cut, x1 + ex, y1 + ey, x2 - ex, y2 - ey, size, space), (low, high, x1, y1)
 
 
+def via1(c, x, y):
+    c.box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+
 def via2(c, x, y):
     c.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
@@ -223,12 +227,17 @@ def fet(c, x0, y0, model, wf, l, strips, gates, rail, sides=None, end=1):
     return x1
 
 
-def tap(c, x0, y0, x1, nwell=False):
-    """Tap strip 0.41 um high with metal up to met2."""
-    y1 = y0 + 0.41
+def tap_body(c, x0, y0, x1, y1, nwell=False):
+    """Tap diffusion with its implant and contacts."""
     c.box("tap", x0, y0, x1, y1)
     c.box("nsdm" if nwell else "psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
     c.cuts("licon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.17)
+
+
+def tap(c, x0, y0, x1, nwell=False):
+    """Tap strip 0.41 um high with metal up to met2."""
+    y1 = y0 + 0.41
+    tap_body(c, x0, y0, x1, y1, nwell)
     ym = (y0 + y1) / 2
     stack(c, "li", "met2", x0, ym - 0.165, x1, ym + 0.165)
 

@@ -8,7 +8,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import GAP, SD, Band, Canvas, fet, render, res, res_implants, riser, row_width  # noqa: E402
+from draw import GAP, SD, Band, Canvas, fet, render, res, res_implants, riser, row_width, via1  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Device sizes (um): finger width, length and fingers
@@ -102,7 +102,7 @@ def bias(c):
     for k, net in ((0, "VDD"), (1, "nr"), (pieces, "VDD"), (pieces + 1, "VDD")):
         y = p.y(net)
         c.box("met1", xs[k] - 0.2, heads[k][1][1], xs[k] + 0.2, y + 0.2)
-        c.box("via1", xs[k] - 0.075, y - 0.075, xs[k] + 0.075, y + 0.075)
+        via1(c, xs[k], y)
     p.rail("VDD", right, xs[-1] + 0.5)
     p.rail("nr", strip(x_b1, "p2", 0) - 0.5, xs[1] + 0.5)
 

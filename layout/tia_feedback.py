@@ -9,7 +9,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import (SD, TRACK, TRACK_PITCH, TRACK_START, Canvas, alternate, fet, mim, render,  # noqa: E402
-                  res, res_implants, row_width, stack)
+                  res, res_implants, row_width, stack, tap_body, via1)
 
 # ---------------------------------------------------------------------------
 # Device sizes (um): finger width, length and fingers
@@ -84,10 +84,6 @@ def rail(c, y, net, x1, x2):
     c.box("met2", x1, y[net] - TRACK / 2, x2, y[net] + TRACK / 2)
 
 
-def via1(c, x, y):
-    c.box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-
-
 def group_width(name, strips):
     w = RES[name][0]
     return (strips - 1) * (w + RES_GAP) + w
@@ -118,9 +114,7 @@ def tracks():
 def well_tap(c, x0, y0, y1, y_rail):
     """Vertical n-tap column with its met1 down to the VDD rail."""
     x1 = x0 + 0.41
-    c.box("tap", x0, y0, x1, y1)
-    c.box("nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-    c.cuts("licon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.17)
+    tap_body(c, x0, y0, x1, y1, nwell=True)
     stack(c, "li", "met1", x0, y0, x1, y1)
     c.box("met1", x0, y_rail - 0.2, x1, y0)
     via1(c, (x0 + x1) / 2, y_rail)
@@ -232,10 +226,7 @@ def tap_row(c, y, x0, x1, ties):
     """Substrate tap row on VSS, on met1. Only the VSS port and the
     inverter's source take it up to met2, so the other port stubs cross."""
     y0 = y["tap"]
-    y1 = y0 + 0.41
-    c.box("tap", x0, y0, x1, y1)
-    c.box("psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-    c.cuts("licon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.17)
+    tap_body(c, x0, y0, x1, y0 + 0.41)
     ym = y["VSS"]
     stack(c, "li", "met1", x0, ym - 0.165, x1, ym + 0.165)
     for x in ties:

@@ -6,7 +6,6 @@ import argparse
 import csv
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +13,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tools"))
+
+from provenance import commit_name  # noqa: E402
 
 from tiameas.spice import MeasureError, parse_figures, require  # noqa: E402
 
@@ -113,14 +115,6 @@ def netlists(folder):
         raise MeasureError(f"{log}: {error}") from error
     match = re.search(r"Schematic of ([^;]+);", text)
     return f"schematic of {match.group(1)}" if match else "every block extracted"
-
-
-def commit_name():
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                            capture_output=True, text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    return commit + (" with uncommitted changes" if dirty else "")
 
 
 def main():

@@ -4,11 +4,15 @@
 
 import argparse
 import csv
-import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+from provenance import commit_name  # noqa: E402
+
 LIMITS = ROOT / "signoff" / "tia.limits.toml"
 
 
@@ -63,14 +67,6 @@ def read_values(paths):
     if not rows:
         raise SystemExit(f"no figures in {', '.join(map(str, paths))}")
     return rows
-
-
-def commit_name():
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                            capture_output=True, text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    return commit + (" with uncommitted changes" if dirty else "")
 
 
 def table(rows, columns):
