@@ -10,13 +10,16 @@ RANGE      ?= L
 # -j N for signoff sim, to share the machine
 JOBS       ?=
 
-BENCHES_L := small_l loop_l noise_l hd3_l startup_l
-BENCHES_H := small_h loop_h noise_h startup_h
+BENCHES_L := small_l loop_l noise_l hd3_l startup_l startup_open_l
+BENCHES_H := small_h loop_h noise_h startup_h startup_open_h
 BENCHES   := $(BENCHES_L) $(BENCHES_H) function offset_l
 CORNERS   := tt ss_cold ss_hot ff_hot ff_cold
 MC_BENCHES := offset_l small_h loop_h
 # supply ends of the range that no locked corner holds
 CROSSINGS := ss_hot:1.9 ss_cold:1.9 ff_hot:1.7 ff_cold:1.7
+# slow and cold at mid supply, where the inputs open at DC once latched
+OPEN_CROSSINGS := ss_cold:1.8
+OPEN_BENCHES   := startup_open_l startup_open_h
 # passives against transistors, corners of benches/crossings.toml
 PASSIVE_CROSSINGS := ss_lowrc_cold ff_highrc_hot
 
@@ -38,6 +41,7 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # configurations of the drawn blocks and of the whole drawn top
 DRAWN      := tia_bias tia_feedback tia_layout
 MODEL_OSDI := build/model/tia.osdi
+WIRES      := build/wires/top_wires.spice
 
 .PHONY: all deps typ corners crossings post mc test signoff record layout wires model datasheet clean
 
@@ -58,13 +62,13 @@ $(DEPS_STAMP): requirements.txt
 # Benches
 # ---------------------------------------------------------------------------
 
-# Every bench at one corner into build/SWEEP/RUN: $(1) sweep, $(2) run name,
-# $(3) corner, $(4) further signoff sim options, $(5) configuration. A missed row is listed and
-# not fatal, because signoff sim also judges the tt-only power row at every
-# corner. A run that crashes or leaves a row unmeasured fails the sweep.
+# Benches at one corner into build/SWEEP/RUN: $(1) sweep, $(2) run name,
+# $(3) corner, $(4) further signoff sim options, $(5) configuration, $(6)
+# benches. A missed row is listed and not fatal, because signoff sim also
+# judges the tt-only power row at every corner. A run that crashes or leaves a row unmeasured fails the sweep.
 define sweep_run
   log=build/$(1)/$(2).log; mkdir -p build/$(1); \
-  $(SIGNOFF) sim $(5) $(BENCHES) --corner $(3) $(4) $(JOBS) --out build/$(1)/$(2) \
+  $(SIGNOFF) sim $(5) $(6) --corner $(3) $(4) $(JOBS) --out build/$(1)/$(2) \
     > $$log 2>&1; code=$$?; \
   [ $$code -le 1 ] || { echo "$(1): $(2) exited with $$code"; status=1; }; \
   grep -h "not measured" $$log && status=1; \
@@ -78,26 +82,31 @@ typ: deps $(GDS)
 # schematic of the core at every corner
 corners: deps
 	@status=0; for corner in $(CORNERS); do \
-	  $(call sweep_run,corners,$$corner,$$corner,--schematic,$(CONFIG)) \
+	  $(call sweep_run,corners,$$corner,$$corner,--schematic,$(CONFIG),$(BENCHES)) \
 	done; exit $$status
 
 # extracted core at every corner, and the core's own CMFB row
 post: deps $(GDS)
 	@status=0; for corner in $(CORNERS); do \
-	  $(call sweep_run,post,$$corner,$$corner,,$(CONFIG)) \
+	  $(call sweep_run,post,$$corner,$$corner,,$(CONFIG),$(BENCHES)) \
 	done; \
 	$(SIGNOFF) sim signoff/tia_core.toml core_loop $(JOBS) --out build/post/core || status=1; \
 	exit $$status
 
-# supply ends of the range, then passives against transistors, on the
-# extracted core, recorded by make record
+# supply ends of the range, the open-input start-up at ss_cold and 1.8 V,
+# then passives against transistors, on the extracted TIA, recorded by
+# make record
 crossings: deps $(GDS)
 	@status=0; for crossing in $(CROSSINGS); do \
 	  corner=$${crossing%%:*}; vdd=$${crossing##*:}; \
-	  $(call sweep_run,crossings,$$corner-$$vdd,$$corner,--at vdd=$$vdd,$(CONFIG)) \
+	  $(call sweep_run,crossings,$$corner-$$vdd,$$corner,--at vdd=$$vdd,$(CONFIG),$(BENCHES)) \
+	done; \
+	for crossing in $(OPEN_CROSSINGS); do \
+	  corner=$${crossing%%:*}; vdd=$${crossing##*:}; \
+	  $(call sweep_run,crossings,$$corner-$$vdd,$$corner,--at vdd=$$vdd,$(CONFIG),$(OPEN_BENCHES)) \
 	done; \
 	for corner in $(PASSIVE_CROSSINGS); do \
-	  $(call sweep_run,crossings,$$corner,$$corner,,benches/crossings.toml) \
+	  $(call sweep_run,crossings,$$corner,$$corner,,benches/crossings.toml,$(BENCHES)) \
 	done; exit $$status
 
 # Verilog-A model, compiled for use in other decks, then fitted and
@@ -126,7 +135,7 @@ mc: deps $(GDS)
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
-test: deps $(GDS) $(TOP_LEF)
+test: deps $(GDS) $(TOP_LEF) $(WIRES)
 	$(PYTHON) -m pytest -q tests
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  $(SIGNOFF) run $$config; \
@@ -145,7 +154,7 @@ record: deps $(GDS) $(TOP_LEF)
 	@set -e; for config in $(DRAWN); do $(SIGNOFF) run signoff/$$config.toml; done
 	$(PYTHON) tools/record_results.py doc/results.rst build/signoff/tia/spec/values.csv \
 	  --drawn $(foreach config,$(DRAWN),$(config)=build/signoff/$(config)/spec/values.csv) \
-	  --crossings $(foreach crossing,$(CROSSINGS),build/crossings/$(subst :,-,$(crossing))/spec/values.csv) \
+	  --crossings $(foreach crossing,$(CROSSINGS) $(OPEN_CROSSINGS),build/crossings/$(subst :,-,$(crossing))/spec/values.csv) \
 	    $(foreach corner,$(PASSIVE_CROSSINGS),build/crossings/$(corner)/spec/values.csv) \
 	  --schematic $(foreach corner,$(CORNERS),build/corners/$(corner)/spec/values.csv) \
 	  --mc doc/mismatch.csv
@@ -171,11 +180,16 @@ $(TOP_LEF): $(TOP_GDS)
 	  magic -dnull -noconsole -rcfile $(MAGICRC) > lef.log 2>&1
 	@test -s $@ || { echo "no LEF in $@, see $(@D)/lef.log"; exit 1; }
 
-# top's wire capacitance for the benches that open the top level
-wires: $(GDS)
+# Top's wire capacitance for the benches that open the top level. CI builds
+# it from the current layout, and tia_layout.toml requires the committed copy
+# to equal it.
+wires: $(WIRES)
+	cp $(WIRES) benches/top_wires.spice
+
+$(WIRES): $(GDS)
 	$(SIGNOFF) extract signoff/tia_layout.toml tia
 	$(SIGNOFF) extract signoff/tia.toml $(LEAVES)
-	$(PYTHON) tools/top_wires.py benches/top_wires.spice
+	$(PYTHON) tools/top_wires.py $@
 
 # ---------------------------------------------------------------------------
 # Datasheet from one whole run of each configuration

@@ -28,9 +28,9 @@ def at(t, v, instant):
 
 
 def measure(folder):
-    data = read_wrdata(folder / "startup.dat", ["vdd", "vout_cm", "idd", "ibias"])
-    t, vdd, vcm, idd, ibias = (data[name] for name in
-                               ("time", "vdd", "vout_cm", "idd", "ibias"))
+    data = read_wrdata(folder / "startup.dat", ["vdd", "vin_cm", "vout_cm", "idd", "ibias"])
+    t, vdd, vin_cm, vcm, idd, ibias = (data[name] for name in
+                                       ("time", "vdd", "vin_cm", "vout_cm", "idd", "ibias"))
     if t[-1] < EN_RISE + 4e-6:
         raise MeasureError(f"record ends at {t[-1]:g} s")
     floor = bench.idd_floor_ma() * 1e-3
@@ -62,6 +62,7 @@ def measure(folder):
     settled = t >= t[-1] - 1e-6
     idd_final = float(np.mean(idd[settled]))
     bench.emit("idd_ma", idd_final * 1e3)
+    bench.emit("vin_cm_v", float(np.mean(vin_cm[settled])))
     bench.emit("bias_settle_us", bias_us)
     bench.emit("cm_settle_us", cm_us)
     power_mw = float(np.mean(vdd[settled] * idd[settled])) * 1e3

@@ -38,6 +38,7 @@ FET = {
     "mf":      ("nfet_01v8_lvt",   2.0,  0.3,    2),
     "out3":    ("pfet_01v8",       2.0,  0.3,   44),
     "gmf":     ("nfet_01v8_lvt",  10.0,  0.3,    6),
+    "pd":      ("pfet_01v8_lvt",   1.0,  1.0,    1),
     "c_invp":  ("pfet_01v8",       1.0,  0.15,   1),
     "c_invn":  ("nfet_01v8",       0.5,  0.15,   1),
     "c_clpp":  ("pfet_01v8",       1.0,  0.15,   1),
@@ -173,8 +174,8 @@ def ota(c, ytop):
     ports["EN"] = ("met2", xinvp, p1.y("EN"))
 
     # P3: second-stage loads and output stage
-    p3 = Band(c, p2.next, ["out3", "ld2", "lc2"], ["VDD"], [("OUTN", "OUTP"), "x2a", "x2b"],
-              taps=("top",), nwell=True)
+    p3 = Band(c, p2.next, ["out3", "ld2", "lc2", "pd"], ["VDD"],
+              [("OUTN", "OUTP"), ("x2a", "tail3"), ("x2b", "CMC")], taps=("top",), nwell=True)
     x = -GAP / 2 - width("lc2")
     p3.twin(x, "lc2", alternate(FET["lc2"][3], "VDD", "x2a"), ["x2b"] * FET["lc2"][3], {"x2b": -1})
     x -= GAP + width("ld2")
@@ -182,9 +183,19 @@ def ota(c, ytop):
     x -= GAP + width("out3")
     p3.twin(x, "out3", alternate(FET["out3"][3], "VDD", "OUTN"), ["x2a"] * FET["out3"][3], {"x2a": -1})
     xout = x
-    p3.taps("top", xout - 1.0, -xout + 1.0)
+
+    # output pull-downs beyond the output rows; their tail3 and CMC rails
+    # share the x2 tracks outside the x2 rails and rise to N2 just outside
+    x -= 2 * GAP + width("pd")
+    p3.twin(x, "pd", ["tail3", "OUTN"], ["CMC"], {"CMC": -1})
+    xpd = x
+    p3.taps("top", xpd - 1.0, -xpd + 1.0)
     p3.rail("x2a", xout - 0.5, GAP / 2 + width("lc2") + 0.5)
     p3.rail("x2b", -GAP / 2 - width("lc2") - 0.5, -xout + 0.5)
+    pull = {"CMC": (xout - 0.25, -xout + 1.25), "tail3": (xout - 1.25, -xout + 0.25)}
+    for net, (x_left, x_right) in pull.items():
+        p3.rail(net, xpd - 0.5, x_left + 0.2)
+        p3.rail(net, x_right - 0.2, -xpd + 0.5)
     for side in (-1, 1):
         riser(c, side * RISER["vdd"], [p1.y("VDD"), p2.y("VDD"), p3.y("VDD")])
     c.box("nwell", left - 0.5, p3.ybottom + 1.0, right + 0.5, p1.ytop)
@@ -297,6 +308,9 @@ def ota(c, ytop):
         riser(c, (xgmf + width("gmf") / 2) * -side, [p3.y("OUTN"), n2.y("OUTN" if side < 0 else "OUTP")])
         riser(c, side * x_ff, [p2.y("f" + a), n2.y("f" + a)])
         riser(c, side * RISER["vss"], [vss + 0.205, n2.y("VSS")])
+    for net, xs in pull.items():
+        for x in xs:
+            riser(c, x, [p3.y(net), n2.y(net)])
 
     # Miller capacitors beside the second stage: top plate behind the zero
     # resistor, bottom plate on the output

@@ -202,8 +202,10 @@ def main():
             "``make crossings``, which calls",
             "``signoff sim signoff/tia.toml BENCH --corner CORNER --at vdd=V`` for",
             "every bench, with the circuit and layout of the run above, on the",
-            "extracted TIA. The power row is printed there too, although the",
-            "specification states it at tt alone.",
+            "extracted TIA. The two start-up benches with the inputs open at DC",
+            "also ran at ss_cold with 1.8 V, between the corner and its crossing.",
+            "The power row is printed there too, although the specification",
+            "states it at tt alone.",
             "",
         ]
         lines += table(crossing_rows, columns)
