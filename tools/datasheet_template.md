@@ -155,7 +155,8 @@ every testbench as a Norton source of 2 kohm in parallel with 2 pF a side,
 returned to 0.7 V. The source must carry no DC current into INP and INN,
 because any DC flows in Rf and moves the output common mode and the
 offset. A source resistance lower than 2 kohm raises the noise gain of the
-OTA, and with it the input noise.
+OTA, and with it the input noise. The TIA also starts when the source leaves
+the inputs open at DC, as section 7.5 describes.
 
 ### 7.2 Load
 
@@ -183,6 +184,25 @@ transmission gate of LVT devices at the virtual ground, which puts the
 swing at the virtual ground, and its on-resistance is part of the 4 kohm of
 range H (row tg_resistance). EN and RNG are static levels, decoded by
 inverters inside the blocks that use them.
+
+### 7.5 Start-up without a DC return
+
+The TIA starts with or without a DC return at its inputs, as behind a
+passive mixer whose LO is stopped or an LNTA that is AC-coupled. When the
+outputs sit high with the inputs open, the CMFB drives its output CMC to
+VSS, which turns on a pull-down from each output into the tail of the
+feedforward output pair and brings the outputs back to 0.7 V. In operation
+CMC sits well above VSS and the pull-downs are off.
+
+The testbenches startup_open_l and startup_open_h repeat the start-up
+transient of section 6 with only 2 pF from each input to 0.7 V and no
+resistor. The output common mode is settled once it stays within 20 mV of
+0.7 V, timed from the end of the supply ramp and from EN rising, and the
+later of the two is the figure of rows startup_open_l and startup_open_h.
+Both settling times, with the input common mode and the supply current once
+settled, are given below for each corner.
+
+${open_table}
 
 ## 8. The model and its accuracy
 
