@@ -326,3 +326,83 @@ with every block extracted from its layout.
        of the transistors' at every corner (at most 0.0029 %, ff_hot). The
        model bench prints both currents with EN low too, and pytest runs the
        model on a known netlist with EN high and low.
+
+5. Findings on the drawn TIA
+----------------------------
+
+The drawn TIA was run once more from a clean clone and read as netlists,
+layout and its LEF, and five findings were raised, numbered F1 to F5. The
+table gives each with the change it led to, or the reason that there is
+none yet, and the test or run that covers it. Figures of F5 come from
+``make post``, every bench at the five corners on the extracted TIA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - F1
+     - high
+     - VDD and VSS are metal-2 stubs 0.4 um wide at the lower left corner,
+       and the LEF gives no pin a USE or a DIRECTION. The sky130hd
+       platform's own pdn.tcl stops with PDN-0006 when the macro is placed
+       in a die.
+     - Not mended yet. The supplies become metal-4 straps across the macro
+       and every pin gets its USE and DIRECTION when the calibrated macro
+       ``tia_top`` is drawn, because that redraw moves every pin.
+     - None yet. The LEF check of the macro and the platform's pdn.tcl with
+       ``check_power_grid`` on the placed macro come with that drawing.
+   * - F2
+     - medium
+     - OUTP and OUTN leave at opposite edges, 168 um apart, so the route to
+       the channel filter wraps around the macro and two macros cannot abut
+       for the I/Q pair.
+     - Not mended yet. The pin plan of the calibrated macro puts the inputs
+       side by side on the top edge and the outputs side by side on the
+       bottom edge, and is drawn with ``tia_top``.
+     - None yet. The pin table of the macro's datasheet, from its GDS, comes
+       with that drawing.
+   * - F3
+     - low
+     - ``benches/top_wires.spice`` was generated once and committed, and
+       nothing compared it with a fresh extraction, so a redrawn top could
+       leave the loop benches on stale wire loads.
+     - ``make test`` builds ``build/wires/top_wires.spice`` from the current
+       layout, and a ``[[rebuilt]]`` entry of ``signoff/tia_layout.toml``
+       requires the committed file to equal it. The generated file no
+       longer names a commit, so the two can be equal. The core redrawn for
+       F5 moved cw_outn and cw_outp by about 0.05 fF, and the committed
+       file was regenerated with ``make wires``.
+     - Check rebuilt of ``signoff run signoff/tia_layout.toml`` in every CI
+       run.
+   * - F4
+     - low
+     - The datasheet numbered its figures in the order of generation, so
+       Figure 11 (the top) stood before Figure 10 (the core).
+     - ``tools/datasheet.py`` numbers the figures in their order of
+       appearance, and fails on a figure generated but not placed, or
+       placed twice.
+     - pytest on the synthetic run of ``tests/cases/datasheet``.
+   * - F5
+     - high
+     - With nothing but Rf returning the virtual grounds, as behind a mixer
+       whose LO is stopped, the TIA latched at ss_cold with both outputs and
+       inputs at 1.48 V and 57.5 uA of supply current, in both ranges, and
+       EN low then high did not bring it back. The input pair was cut off,
+       so gmf, the only pull-down of the outputs, carried nothing, and the
+       CMFB acts only on the stage-2 sinks.
+     - A pull-down from each output into the gmf tail, an LVT PMOS of 1/1
+       with its gate on CMC, which the CMFB turns on when it drives CMC to
+       VSS, and which is off in operation
+       (``doc/failure-open-input-latch.rst``). The core is redrawn with it,
+       and DRC, LVS and the LEF of every cell pass.
+     - Rows startup_open_l and startup_open_h, the output common mode within
+       20 mV of 0.7 V at most 3 us after the ramp and after EN with only
+       2 pF from each input to 0.7 V, at every corner (worst 1.51 us at
+       ss_cold). Faults ``no_output_pulldown_l`` and
+       ``no_output_pulldown_h`` take the pull-downs out and must fail them.
+       ``make crossings`` runs both benches at ss_cold with 1.8 and 1.9 V.
