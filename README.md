@@ -35,7 +35,7 @@ The blocks are listed below with their ports.
 | Block | Ports | Content |
 |---|---|---|
 | `tia_bias` | VDD VSS EN IB_OTA IB_CMFB | LVT PMOS beta multiplier, start-up branch, EN clamps, 20 and 10 uA sinks, drawn in `layout/tia_bias.py` |
-| `tia_ota` | VDD VSS INP INN OUTP OUTN CMC IB EN | LVT PMOS input pair, stage 2 and gmf as source-coupled LVT NMOS pairs whose halves act as common-source stages, PMOS common-source output, LVT PMOS gmf1 pair into stage 2 through NMOS mirrors, MIM Miller capacitors with 220 ohm zero resistors |
+| `tia_ota` | VDD VSS INP INN OUTP OUTN CMC IB EN | LVT PMOS input pair, stage 2 and gmf as source-coupled LVT NMOS pairs whose halves act as common-source stages, PMOS common-source output, LVT PMOS gmf1 pair into stage 2 through NMOS mirrors, MIM Miller capacitors with 220 ohm zero resistors, output pull-downs gated by CMC |
 | `tia_cmfb` | VDD VSS OUTP OUTN VCM CMC IB EN | 100 kohm output sensing, LVT PMOS error amplifier, integrating CMC output |
 | `tia_feedback` | VDD VSS INP INN OUTP OUTN RNG | Rf 20 kohm, 4.9 kohm through an LVT TG at the virtual ground, Cf 8 pF as four MIM units, drawn in `layout/tia_feedback.py` |
 | `tia_core` | VDD VSS INP INN OUTP OUTN SNSP SNSN VCM IB_OTA IB_CMFB EN | OTA and CMFB, with separate CMFB sense ports, drawn in `layout/tia_core.py` |
@@ -60,6 +60,14 @@ apart, over the feedback network. OUTN and OUTP leave on metal 5 at the left
 and right edges at the same height. VDD, EN and VSS are the bias's metal-2
 rails at the lower left edge, VCM is on metal 5 at the left edge and RNG on
 metal 3 at the right edge. `doc/datasheet.md` gives each pin's place.
+
+The TIA starts with or without a DC return at its inputs. Behind a mixer
+whose LO is stopped, or an LNTA that is AC-coupled, only Rf returns the
+virtual grounds, and high outputs would lift them until the input pair is cut
+off. The CMFB then drives CMC to VSS, which turns on a pull-down from each
+output into the gmf tail and brings the outputs back to 0.7 V. In operation
+CMC sits near 0.5 V or above and the pull-downs are off
+(`doc/failure-open-input-latch.rst`).
 
 ## 3. Results
 
@@ -179,7 +187,8 @@ The cells have these areas, from the whole runs of their configurations.
 In the core, the input pair is interdigitated ABBA in two-finger units with
 a dummy finger at each end. The stage-1 loads, their degeneration resistors
 and the Miller capacitors with their zero resistors are mirrored about the
-pair's axis. The two 100 kohm sense resistors of the CMFB are ten
+pair's axis, and so are the two output pull-downs at the outer ends of the
+output rows. The two 100 kohm sense resistors of the CMFB are ten
 interleaved pieces each with a dummy at both ends.
 
 ![Layout of tia_core](doc/layout.png)
@@ -217,6 +226,15 @@ feedback network to the other side's core rail (lvs of
 `signoff/tia_layout.toml`), and `bias_no_startup` and `cf_on_switch_node`
 change the schematic and the drawing of the bias and of the feedback network
 together (rows bias_start and model_agreement of `signoff/tia.toml`).
+`no_output_pulldown_l` and `no_output_pulldown_h` take the output pull-downs
+out of the OTA's schematic and of the drawn core (rows startup_open_l and
+startup_open_h).
+
+`benches/top_wires.spice` is generated from the drawn top. `make test` builds
+it again from the current layout into `build/wires/`, and the check rebuilt
+of `signoff/tia_layout.toml` requires the committed file to equal it, so a
+redrawn cell cannot leave the benches that open the top level on stale wire
+loads.
 
 ## 5. Behavioural model
 
@@ -284,13 +302,13 @@ each missed row and fail only on a crash or an unmeasured row, because
 
 | Target | Action |
 |---|---|
-| `make typ RANGE=L` | small_l, loop_l, noise_l, hd3_l and startup_l at tt, in one call |
-| `make typ RANGE=H` | small_h, loop_h, noise_h and startup_h at tt, in one call |
+| `make typ RANGE=L` | small_l, loop_l, noise_l, hd3_l, startup_l and startup_open_l at tt, in one call |
+| `make typ RANGE=H` | small_h, loop_h, noise_h, startup_h and startup_open_h at tt, in one call |
 | `make layout` | draws every cell and the LEF of the top, then the DRC and LVS of each |
-| `make wires` | extracts the top and its leaves and regenerates `benches/top_wires.spice` |
+| `make wires` | extracts the top and its leaves into `build/wires/top_wires.spice` and copies it to `benches/top_wires.spice` |
 | `make corners` | every bench at the five corners with every block as schematic |
 | `make post` | every bench at the five corners, extracted, and core_loop |
-| `make crossings` | every bench at the supply crossings and at passives against transistors |
+| `make crossings` | every bench at the supply crossings and at passives against transistors, and the open-input start-up at ss_cold and 1.8 V |
 | `make mc` | offset_l, small_h and loop_h over 30 fixed seeds at each corner, into `doc/mismatch.csv` |
 | `make test` | pytest, whole sign-off of every configuration, pending list |
 | `make record` | whole runs of the TIA and of the drawn blocks, then `doc/results.rst` with the last crossings, corners and mismatch |
