@@ -92,8 +92,9 @@ xgmfb  OUTP x1a tail3 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.3 nf=6 ad=17.4 as
 * With no DC return at the inputs, high outputs lift the virtual grounds and
 * cut off the input pair, so gmf stops and nothing pulls the outputs down.
 * The CMFB then drives CMC to VSS, which turns these on into the idle gmf
-* tail. In operation CMC sits near 0.5 V or above, so each gate stays well
-* under threshold below its output. The tail is off with EN low.
+* tail. In operation CMC sits at 0.66 to 0.73 V, so each gate stays under
+* threshold below its output (about 12 nA at the 0.95 V peak of full swing,
+* ff_hot). The tail is off with EN low.
 xpda  tail3 CMC OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 20 uA at 1.4 V VSG, ss_cold
 xpdb  tail3 CMC OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

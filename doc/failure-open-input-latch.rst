@@ -28,10 +28,10 @@ gmf tail, with its gate on CMC (xpda and xpdb in ``circuit/tia_ota.spice``).
 When the CMFB drives CMC to VSS because the outputs sit high, the pull-downs
 conduct about 19 uA each at ss_cold and bring the outputs, and through Rf
 the inputs, down until the input pair conducts and the normal loop takes
-over. In operation CMC sits near 0.5 V or above, each gate stays well under
-threshold below its output (about 3.5 nA at 0.95 V on the output and
-0.45 V on CMC at ff and -40 C), and the gmf tail is off with EN low, so the
-disabled TIA draws nothing through them. The two devices are drawn at the
+over. In operation CMC sits at 0.66 to 0.73 V over the corners, so each
+gate stays under threshold below its output (about 12 nA at the 0.95 V peak
+of full swing at ff_hot, from a one-device run), and the gmf tail is off
+with EN low, so the disabled TIA draws nothing through them. The two devices are drawn at the
 outer ends of the output-stage rows of the core.
 
 The start-up benches with the inputs open, ``startup_open_l`` and

@@ -66,7 +66,7 @@ whose LO is stopped, or an LNTA that is AC-coupled, only Rf returns the
 virtual grounds, and high outputs would lift them until the input pair is cut
 off. The CMFB then drives CMC to VSS, which turns on a pull-down from each
 output into the gmf tail and brings the outputs back to 0.7 V. In operation
-CMC sits near 0.5 V or above and the pull-downs are off
+CMC sits at 0.66 to 0.73 V and the pull-downs are off
 (`doc/failure-open-input-latch.rst`).
 
 ## 3. Results
