@@ -265,7 +265,7 @@ in ``doc/results.rst``, with the core extracted from its layout.
 The drawn core and the model were read once more as netlists, layout and
 waveforms, and four findings were raised, numbered D1 to D4. The table gives
 each with the change it led to and the test or run that covers it. Figures
-come from the whole runs at commit 8216ce6 recorded in ``doc/results.rst``,
+come from the whole runs at commit 8216ce6, as ``doc/results.rst`` recorded them then,
 with every block extracted from its layout.
 
 .. list-table::
@@ -308,7 +308,10 @@ with every block extracted from its layout.
        common mode 0.6951 to 0.7155 V over all corners, supply current
        spread 3.4 to 5.5 %, bw_h at least 3.688 MHz (ss_hot) and pm_diff_h
        at least 58.11 deg (ff_cold) over every sample. The datasheet gives
-       the figures of each corner.
+       the figures of each corner. The sweep at commit a012583, after the
+       pull-downs of F5 changed the device order of the extracted netlist
+       and with it the samples that the seeds draw, gives at most 39.1 mV
+       (ss_hot).
    * - D3
      - low
      - ``make typ`` ran its range's benches one after another.

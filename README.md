@@ -71,7 +71,7 @@ CMC sits at 0.66 to 0.73 V and the pull-downs are off
 
 ## 3. Results
 
-The figures below come from whole runs at commit 8216ce6, which
+The figures below come from whole runs at commit 9102ebb, which
 `doc/results.rst` records in full. Every block is extracted from its layout
 in `signoff run signoff/tia.toml` (SIGNOFF PASS): the benches that
 instantiate `tia` run the whole drawn top, and the loop benches, which open
@@ -89,34 +89,36 @@ project's own, from the design review.
 | bw_h | small_h | at least 3.5 MHz | 4.87 | 3.709 at ss_hot |
 | peak_l | small_l | at most 1.0 dB | 0 | 0 at every corner |
 | peak_h | small_h | at most 1.0 dB | 0 | 0 at every corner |
-| pm_diff_l | loop_l | at least 55 deg | 67.25 | 61.99 at ff_hot |
-| pm_diff_h | loop_h | at least 55 deg | 67.22 | 62 at ff_hot |
-| pm_cm_l | loop_l | at least 45 deg | 86.93 | 72.23 at ss_cold |
-| pm_cm_h | loop_h | at least 45 deg | 91.92 | 77.64 at ss_cold |
+| pm_diff_l | loop_l | at least 55 deg | 67.2 | 61.94 at ff_hot |
+| pm_diff_h | loop_h | at least 55 deg | 67.17 | 61.95 at ff_hot |
+| pm_cm_l | loop_l | at least 45 deg | 86.58 | 71.85 at ss_cold |
+| pm_cm_h | loop_h | at least 45 deg | 91.58 | 77.27 at ss_cold |
 | noise_l | noise_l | at most 4.0 pA/rtHz | 2.719 | 3.056 at ss_hot |
 | noise_h | noise_h | at most 5.5 pA/rtHz | 4.369 | 4.795 at ff_hot |
-| hd3_l | hd3_l | at most -55 dBc | -77.58 | -65.15 at ff_hot |
-| startup_l | startup_l | at most 3.0 us | 0.584 | 0.9281 at ss_cold |
-| startup_h | startup_h | at most 3.0 us | 0.5989 | 0.8403 at ss_cold |
-| bias_start | startup_l | at most 3.0 us | 0.0346 | 0.04592 at ss_hot |
+| hd3_l | hd3_l | at most -55 dBc | -77.58 | -65.14 at ff_hot |
+| startup_l | startup_l | at most 3.0 us | 0.5917 | 0.9303 at ss_cold |
+| startup_h | startup_h | at most 3.0 us | 0.6051 | 0.8422 at ss_cold |
+| bias_start | startup_l | at most 3.0 us | 0.03462 | 0.04572 at ss_hot |
 | power | startup_l | at most 3.0 mW | 2.752 | tt only |
 | function_tt | function | at most 2.0 dB | 0.1143 | tt only |
 | function | function | at most 2.0 dB | 0.1143 | 1.577 at ff_cold |
-| model_agreement | model | at most 0.5 dB | 0.01316 | 0.01484 at ff_hot |
-| im3_h (stretch) | model | at most -60 dBc | -88.38 | -77.44 at ff_hot |
-| offset_l (stretch) | offset_l | -60 to 60 mV | -21.66 / 21.94 | 30 samples at tt |
-| kick_vcm_l | loop_l | at most 1.0 us | 0.1386 | 0.1606 at ss_hot |
-| kick_vcm_h | loop_h | at most 1.0 us | 0.1528 | 0.1756 at ss_hot |
-| kick_idd_l | loop_l | at most 1.0 us | 0.04186 | 0.1061 at ss_cold |
-| kick_idd_h | loop_h | at most 1.0 us | 0.05047 | 0.06182 at ss_hot |
-| gain_margin_l | loop_l | at least 10 dB | 12.64 | 11.15 at ff_hot |
-| gain_margin_h | loop_h | at least 10 dB | 12.67 | 11.2 at ff_hot |
+| model_agreement | model | at most 0.5 dB | 0.01316 | 0.01485 at ff_hot |
+| im3_h (stretch) | model | at most -60 dBc | -88.38 | -77.43 at ff_hot |
+| offset_l (stretch) | offset_l | -60 to 60 mV | -28.82 / 33.64 | 30 samples at tt |
+| kick_vcm_l | loop_l | at most 1.0 us | 0.1384 | 0.1604 at ss_hot |
+| kick_vcm_h | loop_h | at most 1.0 us | 0.1526 | 0.1754 at ss_hot |
+| kick_idd_l | loop_l | at most 1.0 us | 0.04177 | 0.1064 at ss_cold |
+| kick_idd_h | loop_h | at most 1.0 us | 0.05036 | 0.06174 at ss_hot |
+| gain_margin_l | loop_l | at least 10 dB | 12.6 | 11.12 at ff_hot |
+| gain_margin_h | loop_h | at least 10 dB | 12.63 | 11.17 at ff_hot |
 | tail_vsd_ota | loop_l | at least 0.15 V | 0.4862 | 0.255 at ss_cold |
 | tail_vsd_cmfb | loop_l | at least 0.15 V | 0.5298 | 0.2881 at ss_cold |
 | tg_resistance | small_h | at most 100 ohm | 47.05 | 86 at ss_hot |
 | cm_static | small_l | 0.69 to 0.71 V | 0.7029 | 0.7055 at ff_hot |
-| cm_mismatch_l | offset_l | 0.68 to 0.72 V | 0.6968 / 0.7132 | 30 samples at tt |
+| cm_mismatch_l | offset_l | 0.68 to 0.72 V | 0.6923 / 0.7109 | 30 samples at tt |
 | cmc_current | loop_l | 5 to 35 uA | 17.91 | 14.6 at ss_cold |
+| startup_open_l | startup_open_l | at most 3.0 us | 0.5675 | 1.506 at ss_cold |
+| startup_open_h | startup_open_h | at most 3.0 us | 0.5679 | 1.453 at ss_cold |
 | model_idd | model | at most 2 % | 2.3e-05 | 0.0029 at ff_hot |
 
 Each drawn block and the whole drawn top also have a configuration of their
@@ -129,36 +131,49 @@ whole extracted top and gives the same figures as in `tia`.
 
 | Configuration | Row | Bench | Limit | tt | Worst |
 |---|---|---|---|---|---|
-| `signoff/tia_core.toml` | pm_cm_core | core_loop | at least 45 deg | 88.06 | 79.41 at ss_cold |
+| `signoff/tia_core.toml` | pm_cm_core | core_loop | at least 45 deg | 87.69 | 78.75 at ss_cold |
 | `signoff/tia_bias.toml` | ib_ota | bias | 12.3 to 28.8 uA | 19.35 | 12.85 at ss_cold |
 | `signoff/tia_feedback.toml` | rh_p | feedback_h | 70 to 74 dBohm | 71.99 | 70.48 at ff_cold |
 | `signoff/tia_feedback.toml` | rh_n | feedback_h | 70 to 74 dBohm | 71.99 | 70.48 at ff_cold |
 | `signoff/tia_layout.toml` | function | function | at most 2.0 dB | 0.1143 | 1.577 at ff_cold |
 
 `make mc` ran offset_l, small_h and loop_h over the same 30 fixed seeds at
-every corner on the whole extracted top, at commit c51d82d
+every corner on the whole extracted top, at commit a012583, whose only
+uncommitted changes during the sweep were comments and documents
 (`doc/mismatch.csv`). The table gives the output offset (3 sigma bounds), the
 settled output common mode, the supply current with its spread, and the
 least bw_h and pm_diff_h of the samples.
 
 | Corner | Offset (mV) | Common mode (V) | Supply (mA) | Spread (%) | Least bw_h (MHz) | Least pm_diff_h (deg) |
 |---|---|---|---|---|---|---|
-| tt | -21.66 to 21.94 | 0.6968 to 0.7132 | 1.533 | 4.2 | 4.844 | 63.94 |
-| ss_cold | -22.44 to 22.61 | 0.6951 to 0.7117 | 0.967 | 5.5 | 3.878 | 69.02 |
-| ss_hot | -25.43 to 25.77 | 0.6967 to 0.7132 | 1.340 | 3.9 | 3.688 | 67.87 |
-| ff_hot | -20.88 to 21.07 | 0.6995 to 0.7155 | 2.258 | 3.4 | 6.208 | 60.02 |
-| ff_cold | -17.64 to 17.83 | 0.6966 to 0.7129 | 1.678 | 4.7 | 6.548 | 58.11 |
+| tt | -28.82 to 33.64 | 0.6923 to 0.7109 | 1.535 | 4.5 | 4.841 | 64.76 |
+| ss_cold | -30.24 to 34.57 | 0.6902 to 0.7092 | 0.968 | 6.1 | 3.874 | 70.00 |
+| ss_hot | -33.51 to 39.13 | 0.6921 to 0.7109 | 1.342 | 4.3 | 3.687 | 68.47 |
+| ff_hot | -27.99 to 33.27 | 0.6954 to 0.7134 | 2.260 | 3.5 | 6.194 | 60.36 |
+| ff_cold | -23.71 to 27.47 | 0.6921 to 0.7107 | 1.680 | 4.9 | 6.537 | 59.17 |
 
 At every corner the 3 sigma offset is within the 60 mV of offset_l, and the
-common mode, bw_h and pm_diff_h of every sample within their limits.
+common mode, bw_h and pm_diff_h of every sample within their limits. The
+offset sigma reads 10.4 mV at tt, against 7.3 mV in the sweep before the
+output pull-downs were drawn. That change comes from the samples, not from
+the circuit. Each seed draws its mismatch in the order of the devices of the
+netlist, and the redrawn core changed the order of the extracted netlist, so
+the same seeds now give other samples. On the schematic, whose device order
+the pull-downs did not disturb, offset_l at tt gave each of the 30 samples
+within 0.09 mV of its value without them (3 sigma 32.35 against 32.33 mV,
+`signoff sim signoff/tia.toml offset_l --corner tt --schematic` at this
+commit and at 5447502).
 
 `make crossings` ran every bench on the whole extracted TIA at the supply
 ends that no corner holds (ss at 1.9 V, ff at 1.7 V) and at slow transistors
 with low R and C at -40 C and fast ones with high R and C at 85 C, with the
-same circuit and layout. Every row held there, as recorded in `doc/results.rst`, with zt_l
-at 84.29 dBohm at the slow, low-RC, cold crossing as the smallest margin.
-The power row, which the specification states at tt alone, read 3.50 mW at
-ff_hot and 1.7 V and 3.21 mW at fast, high-RC and hot.
+same circuit and layout, and the two start-up benches with the inputs open
+also at ss_cold with 1.8 V. Every row held there, as recorded in
+`doc/results.rst`, with zt_l at 84.29 dBohm at the slow, low-RC, cold
+crossing as the smallest margin. With the inputs open the output common mode
+settled within 1.28 us at ss_cold and 1.8 V, and 1.04 us at 1.9 V. The power
+row, which the specification states at tt alone, read 3.50 mW at ff_hot and
+1.7 V and 3.21 mW at fast, high-RC and hot.
 
 ## 4. Layout
 
@@ -216,8 +231,8 @@ cell's centre line.
 `make layout` draws every cell, writes the LEF of `tia` with Magic
 (`build/layout/tia.lef`, not committed) and runs the DRC and LVS of every
 drawn cell. The DRC of the kit's KLayout deck and of Magic's full rules finds
-no violation in any cell, and the LVS of Magic and netgen matches each: 59
-devices and 12 ports in the core, 123 devices and 9 ports in the whole top.
+no violation in any cell, and the LVS of Magic and netgen matches each: 61
+devices and 12 ports in the core, 125 devices and 9 ports in the whole top.
 signoff's LEF check of `signoff/tia_layout.toml` finds the LEF's size, pins
 and cover right. Extraction is capacitance only. The planted faults must
 each fail a check: `miller_via_missing` leaves out a via of the core (lvs of
@@ -351,7 +366,9 @@ the spectrum and figure tests rebuild their records byte for byte, and
 `signoff/pending` is empty. Every row of the specification, the model, the
 drawn leaves and top with its LEF, every planted fault and the datasheet are
 built, and the whole runs of all five configurations end SIGNOFF PASS. The
-stretch rows are met: im3_h at -77.44 dBc at ff_hot on the model, and
-offset_l at -21.66 and +21.94 mV (3 sigma of 30 samples at tt) on the whole
+stretch rows are met: im3_h at -77.43 dBc at ff_hot on the model, and
+offset_l at -28.82 and +33.64 mV (3 sigma of 30 samples at tt) on the whole
 extracted top. The DC-offset calibration of the plan's section 8.2 is not
-built yet.
+built yet. The macro's supply straps, pin directions and uses, and its pin
+plan (review findings F1 and F2 in `doc/design_review.rst`) are not mended
+yet and come with the drawn calibrated macro.
