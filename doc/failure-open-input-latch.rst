@@ -38,5 +38,8 @@ The start-up benches with the inputs open, ``startup_open_l`` and
 ``startup_open_h``, now hold the output common mode within 20 mV of 0.7 V
 at most 1.51 us after the ramp and after EN at every corner, and the
 planted fault ``no_output_pulldown`` takes the pull-downs out again and
-must fail both rows. The rows of the specification moved by less than 2 %
+must fail both rows. ngspice's operating point at tt with the inputs open,
+which used to land in the same state with inputs and outputs at 1.77 V, now
+finds the outputs and inputs at 0.703 V and 1.53 mA of supply current (an
+``op`` of the schematic in the open fixture, at commit 8ed5989). The rows of the specification moved by less than 2 %
 (``make post`` on the extracted TIA against the recorded run).
