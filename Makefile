@@ -187,6 +187,7 @@ wires: $(WIRES)
 	cp $(WIRES) benches/top_wires.spice
 
 $(WIRES): $(GDS)
+	@mkdir -p $(@D)
 	$(SIGNOFF) extract signoff/tia_layout.toml tia
 	$(SIGNOFF) extract signoff/tia.toml $(LEAVES)
 	$(PYTHON) tools/top_wires.py $@
