@@ -5,7 +5,8 @@
 * common mode of the mixer and of the receiver
 vref vref 0 0.7
 
-* source capacitance only, as behind a mixer whose LO is stopped
+* source capacitance, 2 pF a side; fixture.spice adds the 2 kohm DC return,
+* and without it the inputs are open at DC, as behind a mixer whose LO is stopped
 csrcp inp vref 2p
 csrcn inn vref 2p
 
