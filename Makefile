@@ -10,11 +10,11 @@ RANGE      ?= L
 # -j N for signoff sim, to share the machine
 JOBS       ?=
 
-BENCHES_L := small_l loop_l noise_l hd3_l startup_l startup_open_l
-BENCHES_H := small_h loop_h noise_h startup_h startup_open_h
-BENCHES   := $(BENCHES_L) $(BENCHES_H) function offset_l
+BENCHES_L := small_l loop_l noise_l hd3_l startup_l startup_open_l dac_l noise_l_fs cal_nom_l
+BENCHES_H := small_h loop_h noise_h startup_h startup_open_h dac_h noise_h_fs cal_nom_h
+BENCHES   := $(BENCHES_L) $(BENCHES_H) function offset_l cmp
 CORNERS   := tt ss_cold ss_hot ff_hot ff_cold
-MC_BENCHES := offset_l small_h loop_h
+MC_BENCHES := offset_l small_h loop_h cal_l cal_h
 # supply ends of the range that no locked corner holds
 CROSSINGS := ss_hot:1.9 ss_cold:1.9 ff_hot:1.7 ff_cold:1.7
 # slow and cold at mid supply, where the inputs open at DC once latched

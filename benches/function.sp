@@ -9,8 +9,12 @@ function    whole TIA from power-up, 100 kHz in range L then H
 .include ../circuit/tia_cmfb.spice
 .include ../circuit/tia_feedback.spice
 .include ../circuit/tia_core.spice
+.include ../circuit/tia_dac.spice
+.include ../circuit/tia_cmp.spice
 .include ../circuit/tia.spice
 .include fixture.spice
+.include code_idle.spice
+.include top_loads.spice
 
 * supply up by 2 us, EN high at 3 us, RNG high at 40 us
 vsup vdd 0 pwl(0 0 2u {vdd})
@@ -21,7 +25,7 @@ vrng rng_drive 0 pwl(0 0 40u 0 40.001u {vdd})
 iinp vref inp dc 0 sin(0 10u 100k)
 iinn inn vref dc 0 sin(0 10u 100k)
 
-xdut vdd 0 inp inn outp outn vcm en rng tia
+xdut vdd 0 inp inn outp outn vcm en rng d6 d5 d4 d3 d2 d1 d0 cmpclk az cmp tia
 
 .control
 set num_threads=1

@@ -9,8 +9,12 @@ hd3_l    third harmonic at 1.0 Vpp and 200 kHz, range L
 .include ../circuit/tia_cmfb.spice
 .include ../circuit/tia_feedback.spice
 .include ../circuit/tia_core.spice
+.include ../circuit/tia_dac.spice
+.include ../circuit/tia_cmp.spice
 .include ../circuit/tia.spice
 .include fixture.spice
+.include code_idle.spice
+.include top_loads.spice
 
 vsup vdd 0 {vdd}
 ven  en_drive  0 {vdd}
@@ -20,7 +24,7 @@ vrng rng_drive 0 0
 iinp vref inp dc 0 ac 0.5 sin(0 12.5u 200k)
 iinn inn vref dc 0 ac 0.5 sin(0 12.5u 200k)
 
-xdut vdd 0 inp inn outp outn vcm en rng tia
+xdut vdd 0 inp inn outp outn vcm en rng d6 d5 d4 d3 d2 d1 d0 cmpclk az cmp tia
 
 .control
 set num_threads=1

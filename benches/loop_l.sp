@@ -9,7 +9,10 @@ loop_l    differential and common-mode loop gain, range L
 .include ../circuit/tia_cmfb.spice
 .include ../circuit/tia_feedback.spice
 .include ../circuit/tia_core.spice
+.include ../circuit/tia_dac.spice
+.include ../circuit/tia_cmp.spice
 .include fixture.spice
+.include code_idle.spice
 
 vsup vdd 0 {vdd}
 ven  en_drive  0 {vdd}
@@ -20,6 +23,8 @@ vrng rng_drive 0 0
 xbias vdd 0 en ib_ota ib_cmfb tia_bias
 xcore vdd 0 inp inn ap an outp outn vcm ib_ota ib_cmfb en tia_core
 xfb   vdd 0 inp inn outp outn rng tia_feedback
+xdac  vdd 0 inp inn outp outn thp thn d6 d5 d4 d3 d2 d1 d0 rng vcm en tia_dac
+xcmp  vdd 0 thp thn cmpclk az cmp en tia_cmp
 
 * wire loads of the drawn top, generated into top_wires.spice
 .include top_wires.spice

@@ -17,6 +17,7 @@ from tiameas.spice import MeasureError, write_wrdata
 SHOWN = 6
 FEEDBACK = re.compile(r"\.xfb\.x(rf|rh|tg)")
 FLAT = re.compile(r"xdut\.(x[^.]+)")
+TRIM = re.compile(r"\.xdac\.")
 # the TG and poly flicker move the share slightly off 8kT/Rf
 RF_AGREEMENT = 0.05
 
@@ -58,6 +59,13 @@ def measure(folder):
         raise MeasureError(
             f"feedback noise {rf_a:.3g} A/rtHz against {expected_a:.3g} from 8kT/Rf")
     bench.emit("in_pa", in_a * 1e12)
+
+    # the trim DAC's own share
+    trim_parts = [power for name, power in parts.items() if TRIM.search(name)]
+    if not trim_parts:
+        raise MeasureError("no noise contribution of the trim DAC in the listing")
+    trim = sum(trim_parts) / total
+    bench.emit("dac_noise_pa", in_a * math.sqrt(trim) * 1e12)
 
     # density curve of the sweep, in A/rtHz
     out = read_wrdata(folder / "noise_out.dat", ["onoise_spectrum"])

@@ -9,7 +9,7 @@ ven  en_drive  0 pwl(0 0 2u {vdd} 8u {vdd} 8.001u 0 10u 0 10.001u {vdd})
 iinp vref inp dc 0
 iinn vref inn dc 0
 
-xdut vdd 0 inp inn outp outn vcm en rng tia
+xdut vdd 0 inp inn outp outn vcm en rng d6 d5 d4 d3 d2 d1 d0 cmpclk az cmp tia
 
 * copy of the bias resistor's four pieces, to turn its drop into current
 xrref1 rref  rref1 0 sky130_fd_pr__res_high_po w=1.41 l=9.075

@@ -409,3 +409,77 @@ none yet, and the test or run that covers it. Figures of F5 come from
        ss_cold). Faults ``no_output_pulldown_l`` and
        ``no_output_pulldown_h`` take the pull-downs out and must fail them.
        ``make crossings`` runs both benches at ss_cold with 1.8 and 1.9 V.
+
+6. Findings on the offset trim
+------------------------------
+
+The plan's section on DC-offset calibration was read against the built
+TIA before the trim was designed, and five findings were raised, numbered
+E1 to E5. A sixth came up while the search was built. The table gives each
+with the change it led to and the test or run that covers it. E3 and E5
+concern the calibration logic, which is not built yet, and wait for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - E1
+     - high
+     - A calibration with the mixer's switches open sees the OTA offset at a
+       DC noise gain of 1, while in use the 2 kohm source makes it 11 in L
+       and 3 in H, so the trimmed output would sit at 25 mV in L.
+     - The trim runs in the operating DC state, LO running and RF input
+       quiet. Every trim bench uses the standard fixture of 2 kohm and 2 pF
+       a side, and the README states the rule.
+     - dac_l, dac_h, cal_l, cal_h, cal_nom_l and cal_nom_h, all in
+       ``benches/fixture.spice``.
+   * - E2
+     - high
+     - An unaided comparator with a sigma of 1 mV needs 2.1 pF a side. A
+       search also ends one-sided within one LSB.
+     - ``tia_cmp`` is an LVT PMOS preamplifier (gain 14 to 18) with output
+       offset storage ahead of a StrongARM latch: sigma 0.16 mV over 30
+       seeds at tt with 35 fF a side. The rounding is in the comparison,
+       not in the DAC's transfer (E6).
+     - Rows cmp_offset, cmp_cin, residual_l and residual_h.
+   * - E3
+     - medium
+     - With EN as the logic's only reset, a supply ramp leaves the codes
+       unknown.
+     - Waits for the calibration logic, which brings RST_N. The analog top
+       holds no code of its own.
+     - None yet. The logic bench and the start-up of the macro come with
+       the logic.
+   * - E4
+     - medium
+     - 30 co-simulated calibrations and a fault take 8 to 16 minutes of CI.
+     - The 30-seed residual comes from a trim search on transistor
+       simulations, one libngspice session a sample (8 simulations,
+       about 7 s of one core at tt). ``.ci/run`` prints its own time.
+     - ``.ci/run`` on a clean clone.
+   * - E5
+     - low
+     - A CAL edge while CLK is stopped is lost by a synchronous detector.
+     - Waits for the calibration logic.
+     - None yet.
+   * - E6
+     - medium
+     - The plan offsets the DAC's transfer by half an LSB so that the
+       search rounds. A static offset of the transfer does not round: the
+       residual is read at the code of the last comparison, so it stays in
+       (-1, 0] LSB whatever the offset.
+     - The DAC has a code of exactly zero current (64, which every
+       specification bench drives), and the comparison carries the half
+       LSB: one unit flows from the comparator's N input through a copy of
+       the range's Rf, so the search keeps a bit while OUTP - OUTN is below
+       +LSB/2 and the residual lies within +-LSB/2. The threshold tracks
+       the LSB over corners and ranges.
+     - pytest ``tests/test_sar.py`` on synthetic transfers (rounding with
+       the threshold, one-sided without); row residual_nom_l and
+       residual_nom_h with 25.5 LSB injected, the worst place for
+       rounding.

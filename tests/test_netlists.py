@@ -48,6 +48,41 @@ def test_bench_that_opens_the_top_loads_every_net(deck):
     assert loads == {net: net for net in generated()}
 
 
+def decks_of_the_top():
+    """Bench decks that instantiate the whole schematic top."""
+    found = []
+    for deck in sorted((ROOT / "benches").rglob("*.sp")) + sorted((ROOT / "benches").glob("*.spice")):
+        if re.search(r"^xdut\s.*\stia\s*$", deck.read_text(), re.MULTILINE):
+            found.append(deck)
+    return found
+
+
+def test_top_loads_reach_every_pin_net_of_the_drawn_top():
+    text = (ROOT / "benches" / "top_loads.spice").read_text()
+    assert ".include top_wires.spice" in text
+    loads = dict(LOAD.findall(text))
+    pins = {net for net in generated() if not net.startswith("ib_")}
+    assert loads == {net: net for net in pins}
+
+
+def test_every_bench_of_the_top_carries_the_top_loads_and_a_trim_code():
+    decks = decks_of_the_top()
+    assert len(decks) >= 10
+    for deck in decks:
+        text = deck.read_text()
+        if deck.name == "startup.spice":
+            continue
+        assert "top_loads.spice" in text, deck.name
+        assert "code_idle.spice" in text or "drive.spice" in text, deck.name
+
+
+def test_startup_decks_carry_the_top_loads():
+    for name in ("startup_l", "startup_h", "startup_open_l", "startup_open_h"):
+        text = (ROOT / "benches" / f"{name}.sp").read_text()
+        assert "top_loads.spice" in text and "code_idle.spice" in text, name
+        assert ".include startup.spice" in text, name
+
+
 @pytest.mark.parametrize("deck", MODEL)
 def test_model_deck_loads_the_nets_inside_the_model(deck):
     text = (ROOT / "benches" / deck).read_text()

@@ -28,6 +28,8 @@ FIGURES = (
     ("offset_l", "idd_ma",      "idd"),
     ("small_h",  "bw_mhz",      "bw_h"),
     ("loop_h",   "pm_diff_deg", "pm_diff_h"),
+    ("cal_l",    "residual_mv", "res_l"),
+    ("cal_h",    "residual_mv", "res_h"),
 )
 
 # limits of the specification and of the project's rows
@@ -35,16 +37,19 @@ VOS_MAX_MV     = 60.0
 VCM_RANGE_V    = (0.68, 0.72)
 BW_H_MIN_MHZ   = 3.5
 PM_DIFF_MIN    = 55.0
+RESIDUAL_MV    = 3.0
 
 COLUMNS = ["corner", "samples", "vos_mean_mv", "vos_sigma_mv", "vos_low_mv", "vos_high_mv",
            "vcm_min_v", "vcm_max_v", "idd_mean_ma", "idd_sigma_pct", "idd_min_ma", "idd_max_ma",
-           "bw_h_min_mhz", "pm_diff_h_min_deg"]
+           "bw_h_min_mhz", "pm_diff_h_min_deg",
+           "res_l_mean_mv", "res_l_sigma_mv", "res_l_worst_mv",
+           "res_h_mean_mv", "res_h_sigma_mv", "res_h_worst_mv"]
 
 
 def sample_figures(folder):
     """Figures that one sample's deck and post printed."""
     text = ""
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "post.log", "command.log"):
         path = folder / name
         if path.is_file():
             text += path.read_text(errors="replace")
@@ -89,7 +94,17 @@ def summary(corner, values, samples=SAMPLES):
         "idd_max_ma": float(idd.max()),
         "bw_h_min_mhz": float(values["bw_h"].min()),
         "pm_diff_h_min_deg": float(values["pm_diff_h"].min()),
+        **residual("res_l", values["res_l"]),
+        **residual("res_h", values["res_h"]),
     }
+
+
+def residual(name, values):
+    """Mean, sigma and the larger end of mean +- 3 sigma of the residual
+    after the trim search."""
+    mean, sigma = float(np.mean(values)), float(np.std(values, ddof=1))
+    return {f"{name}_mean_mv": mean, f"{name}_sigma_mv": sigma,
+            f"{name}_worst_mv": abs(mean) + 3 * sigma}
 
 
 def misses(row):
@@ -102,6 +117,9 @@ def misses(row):
         found.append(f"bw_h {row['bw_h_min_mhz']:.4g} MHz")
     if row["pm_diff_h_min_deg"] < PM_DIFF_MIN:
         found.append(f"pm_diff_h {row['pm_diff_h_min_deg']:.4g} deg")
+    for name in ("res_l", "res_h"):
+        if 3 * row[f"{name}_sigma_mv"] > RESIDUAL_MV:
+            found.append(f"{name} 3 sigma {3 * row[f'{name}_sigma_mv']:.4g} mV")
     return found
 
 
@@ -149,7 +167,8 @@ def main():
         print(f"{row['corner']:<8} offset {row['vos_low_mv']:7.2f} to {row['vos_high_mv']:6.2f} mV, "
               f"cm {row['vcm_min_v']:.4f} to {row['vcm_max_v']:.4f} V, "
               f"idd {row['idd_mean_ma']:.3f} mA sigma {row['idd_sigma_pct']:.1f} %, "
-              f"bw_h {row['bw_h_min_mhz']:.4g} MHz, pm_diff_h {row['pm_diff_h_min_deg']:.4g} deg")
+              f"bw_h {row['bw_h_min_mhz']:.4g} MHz, pm_diff_h {row['pm_diff_h_min_deg']:.4g} deg, "
+              f"residual 3 sigma {3 * row['res_l_sigma_mv']:.3g} (L) {3 * row['res_h_sigma_mv']:.3g} mV (H)")
     for text in missed:
         print(f"missed {text}")
 

@@ -59,24 +59,27 @@ def capacitance(path):
     return ports, totals
 
 
-def instances():
-    """Leaf instances of the top schematic as (cell, [top nets])."""
+def instances(drawn):
+    """Instances of the drawn leaves in the top schematic as (cell, [top
+    nets]). The trim DAC and comparator are not drawn yet, so the drawn top
+    holds only these."""
     text = TOP_SCHEMATIC.read_text()
     body = text[text.lower().index(".subckt tia "):text.lower().index(".ends tia")]
     found = []
     for line in body.splitlines():
         match = INSTANCE.match(line.strip())
-        if match:
+        if match and match.group(3).lower() in drawn:
             found.append((match.group(3).lower(), match.group(2).lower().split()))
-    if len(found) != 3:
-        raise WireError(f"{TOP_SCHEMATIC}: {len(found)} leaf instances, not 3")
+    cells = sorted(cell for cell, _ in found)
+    if cells != sorted(drawn):
+        raise WireError(f"{TOP_SCHEMATIC}: drawn leaf instances {cells}, not {sorted(drawn)}")
     return found
 
 
 def wires(top, leaves):
     top_ports, top_totals = capacitance(top)
     own = {}
-    for cell, nets in instances():
+    for cell, nets in instances(set(leaves)):
         ports, totals = capacitance(leaves[cell])
         if len(ports) != len(nets):
             raise WireError(f"{cell}: {len(ports)} ports extracted, {len(nets)} in the top schematic")

@@ -1,11 +1,14 @@
 model_circuit    transimpedance of the transistor TIA in both ranges
 * ---------------------------------------------------------------------------
-* circuit.sp    ac transimpedance of the drawn TIA beside the model
+* circuit.sp    ac transimpedance of the TIA beside the model
 * ---------------------------------------------------------------------------
 
 .include header.spice
 .include cells.spice
+.include $ROOT/circuit/tia.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/code_idle.spice
+.include $ROOT/benches/top_loads.spice
 
 vsup vdd 0 {vdd}
 ven  en_drive  0 {vdd}
@@ -15,7 +18,7 @@ vrng rng_drive 0 0
 iinp vref inp dc 0 ac 0.5 0
 iinn vref inn dc 0 ac 0.5 180
 
-xdut vdd 0 inp inn outp outn vcm en rng tia
+xdut vdd 0 inp inn outp outn vcm en rng d6 d5 d4 d3 d2 d1 d0 cmpclk az cmp tia
 
 .control
 set num_threads=1

@@ -39,7 +39,9 @@ The blocks are listed below with their ports.
 | `tia_cmfb` | VDD VSS OUTP OUTN VCM CMC IB EN | 100 kohm output sensing, LVT PMOS error amplifier, integrating CMC output |
 | `tia_feedback` | VDD VSS INP INN OUTP OUTN RNG | Rf 20 kohm, 4.9 kohm through an LVT TG at the virtual ground, Cf 8 pF as four MIM units, drawn in `layout/tia_feedback.py` |
 | `tia_core` | VDD VSS INP INN OUTP OUTN SNSP SNSN VCM IB_OTA IB_CMFB EN | OTA and CMFB, with separate CMFB sense ports, drawn in `layout/tia_core.py` |
-| `tia` | VDD VSS INP INN OUTP OUTN VCM EN RNG | top level, drawn in `layout/tia.py` |
+| `tia_dac` | VDD VSS INP INN OUTP OUTN THP THN D6..D0 RNG VCM EN | 7-bit current-steering offset trim and the half-LSB threshold of its comparison, schematic, typed out by `tools/dac_netlist.py` |
+| `tia_cmp` | VDD VSS INP INN CLK AZ OUT EN | auto-zeroed comparator: LVT PMOS preamplifier with output offset storage, StrongARM latch and holding latch, schematic |
+| `tia` | VDD VSS INP INN OUTP OUTN VCM EN RNG D6..D0 CMPCLK AZ CMP | top level; drawn in `layout/tia.py` without the trim, which is not drawn yet |
 
 ## 2. Pins
 
@@ -53,6 +55,10 @@ The top cell `tia` has these pins.
 | VCM | input | 0.7 V | common-mode reference, gate input only |
 | EN | input | CMOS | high turns the TIA on, low collapses every bias |
 | RNG | input | CMOS | low selects range L (20 kohm), high selects range H (4 kohm) |
+| D6..D0 | input | CMOS | offset trim code, 1000000 for zero current |
+| CMPCLK | input | CMOS | comparator clock, one decision on each rising edge |
+| AZ | input | CMOS | high auto-zeroes the comparator |
+| CMP | output | CMOS | high when OUTP - OUTN is above half an LSB |
 
 Transimpedance is vout_diff / (iin_p - iin_n). The pins sit on the edges of
 the drawn top as below. INP and INN leave on metal 5 at the top edge, 20.2 um
@@ -69,10 +75,56 @@ output into the gmf tail and brings the outputs back to 0.7 V. In operation
 CMC sits at 0.66 to 0.73 V and the pull-downs are off
 (`doc/failure-open-input-latch.rst`).
 
-## 3. Results
+## 3. Offset trim
 
-The figures below come from whole runs at commit 9102ebb, which
-`doc/results.rst` records in full. Every block is extracted from its layout
+A direct-conversion receiver amplifies the TIA's output offset by 30 to
+50 dB, so the TIA carries a trim of its output offset. `tia_dac` steers 127
+unit currents into INP or INN, with fixed sinks of 64 and 63 units, so the
+code 1000000 gives exactly zero current and no code puts common-mode
+current into Rf. Each code step moves OUTP - OUTN by one LSB of about
+1.0 mV in both ranges, from -64 to +63 LSB. The unit current is VCM over a
+resistor of the same kind as Rf, and steps by five with RNG, so the LSB
+follows Rf over the corners. `tia_cmp` compares the outputs after an
+auto-zero, and the trim adds half an LSB to the comparison, so that a
+successive-approximation search from the MSB down (keep a bit while CMP is
+low) leaves a residual within half an LSB. The calibration logic that runs
+the search is not built yet. The trim must run in the operating DC state,
+with the mixer's LO running and its RF input quiet, because the source
+resistance sets the DC noise gain of the OTA's offset.
+
+Every bench of the specification drives code 1000000 and holds CMPCLK and
+AZ low (`benches/code_idle.spice`), so every row is measured with the trim
+present. The rows of the trim are the project's own. The figures below come
+from `signoff sim signoff/tia.toml dac_l dac_h cal_l cal_nom_l cmp --corner
+tt` with the bias, core and feedback network extracted and the DAC and
+comparator as schematic. The whole runs are in `doc/results.rst`.
+
+| Row | Bench | Limit | tt |
+|---|---|---|---|
+| dac_range_l | dac_l | at least 60 mV each way | 62.81 |
+| dac_range_h | dac_h | at least 60 mV each way | 63.10 |
+| dac_dnl_l | dac_l | at most 0.5 LSB | 0.017 |
+| dac_dnl_h | dac_h | at most 0.5 LSB | 0.028 |
+| noise_l_fs | noise_l_fs | at most 4.0 pA/rtHz | see results |
+| noise_h_fs | noise_h_fs | at most 5.5 pA/rtHz | see results |
+| cmp_time | cmp | at most 50 ns | 3.58 |
+| cmp_offset | cmp | sigma at most 0.8 mV, 30 seeds | 0.161 |
+| cmp_cin | cmp | at most 50 fF | 34.7 |
+| residual_l | cal_l | 3 sigma at most 3 mV, 30 seeds | 0.974 |
+| residual_nom_l | cal_nom_l | within 1 mV | 0.328 |
+
+`benches/cal_search.py` is the trim search: for each mismatch sample it
+loads the TIA once through ngspice's shared library, runs the comparator
+after its auto-zero at each trial code, and prints the residual at the code
+found. cal_nom_l and cal_nom_h inject 25.5 LSB of offset as input current,
+the worst place for rounding. The planted fault `cmp_inputs_swapped` swaps
+the comparator's inputs in the top and must fail residual_l.
+
+## 4. Results
+
+The figures below come from whole runs at commit 9102ebb, before the
+offset trim was added, which `doc/results.rst` records in full. Every CI
+run reruns each row with the trim present, at code 1000000. Every block is extracted from its layout
 in `signoff run signoff/tia.toml` (SIGNOFF PASS): the benches that
 instantiate `tia` run the whole drawn top, and the loop benches, which open
 the top level, run the three drawn leaves with the top's extracted wire
@@ -175,7 +227,7 @@ settled within 1.28 us at ss_cold and 1.8 V, and 1.04 us at 1.9 V. The power
 row, which the specification states at tt alone, read 3.50 mW at ff_hot and
 1.7 V and 3.21 mW at fast, high-RC and hot.
 
-## 4. Layout
+## 5. Layout
 
 The top cell `tia` is 167.8 by 258.7 um, 0.0434 mm2, drawn by
 `layout/tia.py`, which places the GDS of the three leaves and wires them. The
@@ -251,7 +303,7 @@ of `signoff/tia_layout.toml` requires the committed file to equal it, so a
 redrawn cell cannot leave the benches that open the top level on stale wire
 loads.
 
-## 5. Behavioural model
+## 6. Behavioural model
 
 `model/tia.va` is a Verilog-A model of the whole TIA with the pins of `tia`,
 compiled by OpenVAF. It holds the OTA's differential open-circuit gain as a
@@ -284,7 +336,7 @@ the node between the range-H resistor and its transmission gate, in the
 schematic and in the drawing. The model, which keeps Cf across Rf in both
 ranges, cannot follow it, so model_agreement must fail.
 
-## 6. Set-up
+## 7. Set-up
 
 The project needs these tools, which it does not install:
 
@@ -309,7 +361,7 @@ make typ RANGE=L
 every cell and writes the LEF of the top, runs pytest, then `signoff run` on
 each configuration in `signoff/`, and prints `signoff/pending`.
 
-## 7. Make targets
+## 8. Make targets
 
 The targets below run the benches, the sweeps and the tests. The sweeps list
 each missed row and fail only on a crash or an unmeasured row, because
@@ -317,20 +369,20 @@ each missed row and fail only on a crash or an unmeasured row, because
 
 | Target | Action |
 |---|---|
-| `make typ RANGE=L` | small_l, loop_l, noise_l, hd3_l, startup_l and startup_open_l at tt, in one call |
-| `make typ RANGE=H` | small_h, loop_h, noise_h, startup_h and startup_open_h at tt, in one call |
+| `make typ RANGE=L` | small_l, loop_l, noise_l, hd3_l, startup_l, startup_open_l, dac_l, noise_l_fs and cal_nom_l at tt, in one call |
+| `make typ RANGE=H` | small_h, loop_h, noise_h, startup_h, startup_open_h, dac_h, noise_h_fs and cal_nom_h at tt, in one call |
 | `make layout` | draws every cell and the LEF of the top, then the DRC and LVS of each |
 | `make wires` | extracts the top and its leaves into `build/wires/top_wires.spice` and copies it to `benches/top_wires.spice` |
 | `make corners` | every bench at the five corners with every block as schematic |
 | `make post` | every bench at the five corners, extracted, and core_loop |
 | `make crossings` | every bench at the supply crossings and at passives against transistors, and the open-input start-up at ss_cold and 1.8 V |
-| `make mc` | offset_l, small_h and loop_h over 30 fixed seeds at each corner, into `doc/mismatch.csv` |
+| `make mc` | offset_l, small_h, loop_h and the trim searches cal_l and cal_h over 30 fixed seeds at each corner, into `doc/mismatch.csv` |
 | `make test` | pytest, whole sign-off of every configuration, pending list |
 | `make record` | whole runs of the TIA and of the drawn blocks, then `doc/results.rst` with the last crossings, corners and mismatch |
 | `make datasheet` | whole runs of every configuration, then `doc/datasheet.md` and its plots |
 | `make model` | compiles the model, then fits it and compares it with the transistors at tt |
 
-## 8. Repository
+## 9. Repository
 
 The files are laid out as follows.
 
@@ -361,14 +413,14 @@ the spectrum and figure tests rebuild their records byte for byte, and
 `tests/test_records.py` checks this. Files taken from elsewhere go in
 `tests/fixtures/`, each with a first line on where it came from.
 
-## 9. Open parts
+## 10. Open parts
 
-`signoff/pending` is empty. Every row of the specification, the model, the
-drawn leaves and top with its LEF, every planted fault and the datasheet are
-built, and the whole runs of all five configurations end SIGNOFF PASS. The
-stretch rows are met: im3_h at -77.43 dBc at ff_hot on the model, and
-offset_l at -28.82 and +33.64 mV (3 sigma of 30 samples at tt) on the whole
-extracted top. The DC-offset calibration of the plan's section 8.2 is not
-built yet. The macro's supply straps, pin directions and uses, and its pin
-plan (review findings F1 and F2 in `doc/design_review.rst`) are not mended
-yet and come with the drawn calibrated macro.
+`signoff/pending` lists what is open. The trim DAC and comparator are
+schematic with estimated wire loads, so the drawn top `tia` lacks them:
+its LVS, extraction and function row, and its layout fault, stand on the
+pending list until they are drawn, and `signoff/tia.toml` lists the drawn
+leaves and runs the schematic top with the drawn top's wire loads
+(`benches/top_loads.spice`). The calibration logic, its flow and the
+co-simulated macro are not built yet. The macro's supply straps, pin
+directions and uses, and its pin plan (review findings F1 and F2 in
+`doc/design_review.rst`) come with the drawn calibrated macro.
