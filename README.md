@@ -297,11 +297,11 @@ together (rows bias_start and model_agreement of `signoff/tia.toml`).
 out of the OTA's schematic and of the drawn core (rows startup_open_l and
 startup_open_h).
 
-`benches/top_wires.spice` is generated from the drawn top. `make test` builds
-it again from the current layout into `build/wires/`, and the check rebuilt
-of `signoff/tia_layout.toml` requires the committed file to equal it, so a
-redrawn cell cannot leave the benches that open the top level on stale wire
-loads.
+`benches/top_wires.spice` is generated from the drawn top by `make wires`,
+and the check rebuilt of `signoff/tia_layout.toml` requires the committed
+file to equal a fresh one. The drawn top cannot be extracted against the
+top schematic while it lacks the trim, so `make test` does not build the
+fresh file now and the check stands on the pending list.
 
 ## 6. Behavioural model
 
