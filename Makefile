@@ -12,7 +12,7 @@ JOBS       ?=
 
 BENCHES_L := small_l loop_l noise_l hd3_l startup_l startup_open_l dac_l noise_l_fs cal_nom_l
 BENCHES_H := small_h loop_h noise_h startup_h startup_open_h dac_h noise_h_fs cal_nom_h
-BENCHES   := $(BENCHES_L) $(BENCHES_H) function offset_l cmp
+BENCHES   := $(BENCHES_L) $(BENCHES_H) function offset_l cmp cmp_drift
 CORNERS   := tt ss_cold ss_hot ff_hot ff_cold
 MC_BENCHES := offset_l small_h loop_h cal_l cal_h
 # supply ends of the range that no locked corner holds

@@ -25,13 +25,16 @@ DRIVE = ROOT / "benches" / "drive.spice"
 LOADS = ROOT / "benches" / "top_loads.spice"
 LIBRARY = "/usr/local/lib/libngspice.so"
 
-# Comparator drive of one decision, from the start of its transient, with
-# one 4 MHz clock of hold between the auto-zero and the decision
+# Comparator drive of one decision, from the start of its transient. The
+# operating point at the trial code holds the TIA settled, so the transient
+# covers the comparator only: an auto-zero of 200 ns, some six time
+# constants of the preamplifier's 250 kohm loads on their 0.1 pF storage,
+# 50 ns of hold and a clock of 60 ns.
 EDGE      = 1e-9
 AZ_RISE   = 10e-9
-AZ_HIGH   = 500e-9
-CLK_RISE  = 760e-9
-CLK_HIGH  = 125e-9
+AZ_HIGH   = 200e-9
+CLK_RISE  = 260e-9
+CLK_HIGH  = 60e-9
 STOP      = CLK_RISE + CLK_HIGH + 5e-9
 # also the largest time step that ngspice takes
 STEP      = 5e-9

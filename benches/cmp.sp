@@ -59,6 +59,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 option method=gear
+* Sparse 1.3: KLU stalls on this circuit alone
+option sparse
 save vdd out clk az en outp outn inp inn i(vsup) i(vinp) i(vinn) xdut.prep xdut.pren
 
 * ---------------------------------------------------------------------------
@@ -106,26 +108,6 @@ repeat 10
 end
 let vos_first = (search_lo + search_hi) / 2
 
-alter @vstepp[pwl] = [ 0 100m 100n 100m 101n 0 700n 0 701n -30m 9u -30m 9.001u 0 ]
-let search_lo = vos_first - 0.8e-3
-let search_hi = vos_first + 0.8e-3
-let k = 0
-repeat 8
-  let mid = (search_lo + search_hi) / 2
-  let half = mid / 2
-  let minus = -half
-  alter vhalfp dc = $&half
-  alter vhalfn dc = $&minus
-  tran 10n 10.72u
-  let level = v(out)[length(time) - 1] / v(vdd)[0]
-  echo "trial late $&k $&mid $&level"
-  if level > 0.5
-    let search_hi = mid
-  else
-    let search_lo = mid
-  end
-  let k = k + 1
-end
 .endc
 
 .end

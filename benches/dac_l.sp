@@ -20,14 +20,17 @@ vsup vdd 0 {vdd}
 ven  en_drive  0 {vdd}
 vrng rng_drive 0 0
 
-* code sources, set bit by bit below; comparator idle
-vd6  d6_drive 0 0
-vd5  d5_drive 0 0
-vd4  d4_drive 0 0
-vd3  d3_drive 0 0
-vd2  d2_drive 0 0
-vd1  d1_drive 0 0
-vd0  d0_drive 0 0
+* The code counts up one a microsecond from 0 at t = 0: bit k is a square
+* wave of period 2^(k+1) us. The output is read 0.9 us into each code, over
+* five time constants of the slowest closed loop.
+vd6  d6_drive 0 pulse(0 {vdd} 64u 10n 10n {64u - 10n} 128u)
+vd5  d5_drive 0 pulse(0 {vdd} 32u 10n 10n {32u - 10n} 64u)
+vd4  d4_drive 0 pulse(0 {vdd} 16u 10n 10n {16u - 10n} 32u)
+vd3  d3_drive 0 pulse(0 {vdd} 8u 10n 10n {8u - 10n} 16u)
+vd2  d2_drive 0 pulse(0 {vdd} 4u 10n 10n {4u - 10n} 8u)
+vd1  d1_drive 0 pulse(0 {vdd} 2u 10n 10n {2u - 10n} 4u)
+vd0  d0_drive 0 pulse(0 {vdd} 1u 10n 10n {1u - 10n} 2u)
+* comparator idle
 vclk cmpclk_drive 0 0
 vaz  az_drive 0 0
 
@@ -38,62 +41,21 @@ xdut vdd 0 inp inn outp outn vcm en rng d6 d5 d4 d3 d2 d1 d0 cmpclk az cmp tia
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 option numdgt=12
 
+* supply at code 0
 op
-let vhigh = v(vdd)
 let idd_ma = -i(vsup) * 1e3
 print idd_ma
-set high = $&vhigh
 
-* The loop's vectors live in the constant plot, because every op makes a
-* new current plot.
-setplot const
-
-* one operating point a code, MSB first in the word
-shell rm -f dac_codes.txt
-let code = 0
-while code < 128
-  set word = $&code
-  let rest = code
-  let bit = 0
-  while bit < 7
-    let level = $high * (rest - 2 * floor(rest / 2))
-    let rest = floor(rest / 2)
-    if bit = 0
-      alter vd0 dc = level
-    end
-    if bit = 1
-      alter vd1 dc = level
-    end
-    if bit = 2
-      alter vd2 dc = level
-    end
-    if bit = 3
-      alter vd3 dc = level
-    end
-    if bit = 4
-      alter vd4 dc = level
-    end
-    if bit = 5
-      alter vd5 dc = level
-    end
-    if bit = 6
-      alter vd6 dc = level
-    end
-    let bit = bit + 1
-  end
-  op
-  let vout_mv = (v(outp) - v(outn)) * 1e3
-  echo $word $&vout_mv >> dac_codes.txt
-  if const.code = 64
-    let thr_mv = (v(xdut.thn) - v(outn) - v(xdut.thp) + v(outp)) * 1e3
-    let idd_zero_ma = -i(vsup) * 1e3
-    print thr_mv idd_zero_ma
-  end
-  let const.code = const.code + 1
-  setplot const
-end
+* every code in turn; the threshold and supply are read at code 64
+tran 250n 128u
+let vout_mv = (v(outp) - v(outn)) * 1e3
+let thr_mv = (v(xdut.thn) - v(outn) - v(xdut.thp) + v(outp)) * 1e3
+let idd_code_ma = -i(vsup) * 1e3
+wrdata dac_codes.dat vout_mv thr_mv idd_code_ma
 .endc
 
 .end

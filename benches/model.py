@@ -160,6 +160,10 @@ def fit_blocks(folder):
     op = ngspice(folder, "ota")
     check_alive(op, "ota")
     params["idd"] = require(op, "idd_ma") * 1e-3
+    # the trim DAC and comparator, idle at the code of zero current, draw
+    # their own supply beside the OTA's and the bias's
+    trim = ngspice(folder, "trim")
+    params["idd"] += require(trim, "idd_ma") * 1e-3
     dm = read_wrdata(folder / "ota_dm.dat", ["vod", "vid", "iind"])
     freq = dm["frequency"]
     gain = dm["vod"] / dm["vid"]

@@ -28,6 +28,8 @@ xdut vdd 0 inp inn outp outn vcm en rng d6 d5 d4 d3 d2 d1 d0 cmpclk az cmp tia
 
 .control
 set num_threads=1
+* Sparse 1.3: ngspice has no noise analysis with KLU
+option sparse
 option numdgt=12
 
 op

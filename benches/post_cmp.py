@@ -165,11 +165,13 @@ def measure(folder):
 
     text = (folder / "run.log").read_text()
     first, first_width = search(text, "first")
-    late, _ = search(text, "late", centre=first)
     bench.emit("vos_mv", first * 1e3)
     bench.emit("vos_step_mv", first_width * 1e3)
-    bench.emit("vos_late_mv", late * 1e3)
-    bench.emit("drift_mv", (late - first) * 1e3)
+    # the drift bench adds a search after 9 us of 30 mV overdrive
+    if "--drift" in sys.argv[1:]:
+        late, _ = search(text, "late", centre=first)
+        bench.emit("vos_late_mv", late * 1e3)
+        bench.emit("drift_mv", (late - first) * 1e3)
 
 
 bench.main(measure)

@@ -7,8 +7,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tiameas import bench, require
-from tiameas.trim import read_codes, transfer
+from tiameas import bench
+from tiameas.trim import ZERO_CODE, read_codes, transfer
 
 FAILED_LSB = 99.0
 
@@ -20,10 +20,13 @@ def measure(folder):
         bench.emit("range_mv", 0.0)
         bench.emit("dnl_lsb", FAILED_LSB)
         return
-    found = transfer(read_codes(folder / "dac_codes.txt"))
+    codes = read_codes(folder / "dac_codes.dat")
+    found = transfer(codes["vout_mv"])
     for name, value in found.items():
         bench.emit(name, value)
-    bench.emit("thr_lsb", require(figures, "thr_mv") / found["lsb_mv"])
+    bench.emit("thr_mv", codes["thr_mv"][ZERO_CODE])
+    bench.emit("thr_lsb", codes["thr_mv"][ZERO_CODE] / found["lsb_mv"])
+    bench.emit("idd_zero_ma", codes["idd_code_ma"][ZERO_CODE])
 
 
 bench.main(measure)

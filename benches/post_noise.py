@@ -15,7 +15,9 @@ from tiameas.noise import (contributions, feedback_devices, input_density, input
 from tiameas.spice import MeasureError, write_wrdata
 
 SHOWN = 6
-FEEDBACK = re.compile(r"\.xfb\.x(rf|rh|tg)")
+# every device of the feedback block, schematic or extracted: its resistors,
+# TGs and the range inverter, whose noise stays on a DC gate
+FEEDBACK = re.compile(r"xdut\.xfb\.")
 FLAT = re.compile(r"xdut\.(x[^.]+)")
 TRIM = re.compile(r"\.xdac\.")
 # the TG and poly flicker move the share slightly off 8kT/Rf

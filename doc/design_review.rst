@@ -415,7 +415,8 @@ none yet, and the test or run that covers it. Figures of F5 come from
 
 The plan's section on DC-offset calibration was read against the built
 TIA before the trim was designed, and five findings were raised, numbered
-E1 to E5. A sixth came up while the search was built. The table gives each
+E1 to E5. E6 came up while the search was built, and E7 and E8 in the
+whole runs of the trim. The table gives each
 with the change it led to and the test or run that covers it. E3 and E5
 concern the calibration logic, which is not built yet, and wait for it.
 
@@ -475,11 +476,31 @@ concern the calibration logic, which is not built yet, and wait for it.
        (-1, 0] LSB whatever the offset.
      - The DAC has a code of exactly zero current (64, which every
        specification bench drives), and the comparison carries the half
-       LSB: one unit flows from the comparator's N input through a copy of
-       the range's Rf, so the search keeps a bit while OUTP - OUTN is below
-       +LSB/2 and the residual lies within +-LSB/2. The threshold tracks
-       the LSB over corners and ranges.
+       LSB: one unit is drawn out of the comparator's P input through a
+       copy of the range's Rf, so the search keeps a bit while OUTP - OUTN
+       is below +LSB/2 and the residual lies within +-LSB/2. The threshold
+       tracks the LSB over corners and ranges.
      - pytest ``tests/test_sar.py`` on synthetic transfers (rounding with
        the threshold, one-sided without); row residual_nom_l and
        residual_nom_h with 25.5 LSB injected, the worst place for
        rounding.
+   * - E7
+     - medium
+     - The first DAC, with undegenerated NMOS sinks and one string a unit
+       for both ranges, added 1.52 pA/rtHz in L and 2.35 in H at full
+       scale and tt, against the plan's 0.6 and 1.3.
+     - Sinks over poly that drops 0.48 V, long source strings, and strings
+       and sinks of their own for range H (doc/failure-dac-noise.rst).
+     - Own rows dac_noise_l and dac_noise_h at every corner, the DAC's
+       share of noise_l_fs and noise_h_fs.
+   * - E8
+     - medium
+     - With the trim in every bench, the whole run of tia.toml took 56
+       minutes: the first DAC slowed every transient, the comparator bench
+       repeated its offset search after a 9 us overdrive at every seed,
+       and the fault reran residual_l's 30 searches one after another.
+     - The rebuilt DAC, KLU as ngspice's solver, the drift search in its
+       own bench cmp_drift at the corners only, a search transient of
+       325 ns, and the fault against residual_nom_l in CI and residual_l
+       with --release.
+     - ``.ci/run`` prints its own time; see the README for the last run.

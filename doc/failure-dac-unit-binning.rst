@@ -16,8 +16,10 @@ devices with the same finger but a different count fall in different bins,
 and at 20 um length fingers under 1.5 um make the model stop with a negative
 mobility at some corners.
 
-Every unit is now its own device of 0.6/20 um, so every source of the DAC,
-its reference and its sink copy sit in one bin. ``tools/dac_netlist.py``
-types out the 176 unit lines. dac_l then gives a DNL of 0.017 LSB at tt. The
-NMOS sinks and their diode are fingered, but each is wider than 7 um and so
-shares one bin.
+Every segment is now a device of the unit's own width, 0.6/20 um, so every
+source of the DAC, its reference and its sink copies sit in one bin. A group
+of identical strings is one string of instances with m (and mult, which
+scales the kit's mismatch), which keeps each device's own width and bin; a
+check with one segment against m=16 at tt gave the same current per segment
+to seven digits. ``tools/dac_netlist.py`` types out the netlist, and
+``tests/test_trim.py`` checks each bit's weight in units in both ranges.

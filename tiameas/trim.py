@@ -2,43 +2,32 @@
 # trim.py    transfer of the offset trim DAC
 # ---------------------------------------------------------------------------
 
-import math
-import re
-from pathlib import Path
-
 import numpy as np
 
-from tiameas.spice import MeasureError
+from tiameas.spice import MeasureError, read_wrdata
 
 CODES = 128
 ZERO_CODE = 64
-_LINE = re.compile(r"^\s*(\d+)\s+(\S+)\s*$")
+CODE_PERIOD = 1e-6
+READ_AT = 0.9
 
 
-def read_codes(path):
-    """Output offset in mV at each code, from 'code value' lines."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"trim codes: {error}") from error
+def read_codes(path, names=("vout_mv", "thr_mv", "idd_code_ma")):
+    """Each vector at every code, from a transient whose code counts up by
+    one each CODE_PERIOD from 0 at t = 0, read READ_AT into each code."""
+    data = read_wrdata(path, list(names))
+    time = next(value for name, value in data.items() if name not in names)
+    end = CODES * CODE_PERIOD
+    if time[0] > 0 or time[-1] < end * (1 - 1e-9):
+        raise MeasureError(f"{path}: the run spans {time[0]:.3g} to {time[-1]:.3g} s, "
+                           f"not 0 to {end:.3g} s")
+    at = (np.arange(CODES) + READ_AT) * CODE_PERIOD
     found = {}
-    for line in lines:
-        if not line.strip():
-            continue
-        match = _LINE.match(line)
-        try:
-            code, value = int(match.group(1)), float(match.group(2))
-        except (AttributeError, ValueError):
-            raise MeasureError(f"{path}: line not understood: {line!r}") from None
-        if code in found:
-            raise MeasureError(f"{path}: code {code} appears twice")
-        if not math.isfinite(value):
-            raise MeasureError(f"{path}: code {code} reads {value}")
-        found[code] = value
-    if sorted(found) != list(range(CODES)):
-        missing = sorted(set(range(CODES)) - set(found))
-        raise MeasureError(f"{path}: codes missing {missing[:8]}, or out of range")
-    return np.array([found[code] for code in range(CODES)])
+    for name in names:
+        if not np.all(np.isfinite(data[name])):
+            raise MeasureError(f"{path}: {name} is not finite everywhere")
+        found[name] = np.interp(at, time, data[name])
+    return found
 
 
 def transfer(vout_mv):

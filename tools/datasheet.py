@@ -685,6 +685,76 @@ def plot_offset(run, figures, samples, rows):
         f"the limits dotted, {run.label()}, {run.describe()}.", "Mismatch histograms")
 
 
+def plot_dac(run, figures):
+    """Trim transfer and its steps at tt, both ranges."""
+    from tiameas.trim import ZERO_CODE, read_codes, transfer
+    fig, (top, bottom) = axes(2)
+    for index, rng in enumerate(("l", "h")):
+        folder = run.bench(f"dac_{rng}", TYPICAL)
+        try:
+            vout = read_codes(folder / "dac_codes.dat")["vout_mv"]
+            found = transfer(vout)
+        except MeasureError as error:
+            raise DatasheetError(f"dac_{rng} at {TYPICAL}: {error}") from error
+        codes = np.arange(vout.size)
+        label = f"range {rng.upper()}, LSB {found['lsb_mv']:.3f} mV"
+        top.plot(codes - ZERO_CODE, vout, color=COLORS[index], linewidth=0.9, label=label)
+        bottom.plot(codes[1:] - ZERO_CODE, np.diff(vout) / found["lsb_mv"] - 1,
+                    color=COLORS[index], linewidth=0.8)
+    top.set_ylabel("OUTP - OUTN (mV)", fontsize=8)
+    bottom.set_ylabel("DNL (LSB)", fontsize=8)
+    bottom.set_xlabel("code - 64", fontsize=8)
+    top.legend(fontsize=7)
+    finish(fig, [top, bottom])
+    return figures.add(
+        "datasheet_dac.png", fig,
+        f"Output offset of the trim at each of its 128 codes, read 0.9 us into each code of "
+        f"dac_l and dac_h, and its step against the mean LSB (DNL), at {TYPICAL}, "
+        f"{run.label()}, {run.describe()}.", "Trim transfer and DNL")
+
+
+def residual_samples(run, bench, row):
+    folders = sorted((run.folder / "spec" / bench).glob("tt_sample_*"))
+    if row is not None and len(folders) != row.get("samples"):
+        raise DatasheetError(f"{bench}: {len(folders)} samples, the row asks for "
+                             f"{row.get('samples')}")
+    return [log_figures(folder / "command.log", ["residual_mv"])["residual_mv"]
+            for folder in folders]
+
+
+def plot_residual(run, figures, rows):
+    fig, grid = plt.subplots(1, 2, figsize=FIGSIZE, dpi=DPI)
+    for ax, rng in zip(grid, ("l", "h")):
+        values = residual_samples(run, f"cal_{rng}", rows[rng])
+        ax.hist(values, bins=10, color=COLORS[0], edgecolor="white")
+        ax.set_xlabel(f"residual offset, range {rng.upper()} (mV)", fontsize=8)
+        ax.set_ylabel("samples", fontsize=8)
+        ax.set_title(f"{len(values)} seeds, 3 sigma {3 * np.std(values):.2f} mV", fontsize=8)
+    finish(fig, list(grid))
+    return figures.add(
+        "datasheet_residual.png", fig,
+        f"Output offset left by the trim search (cal_l and cal_h) over the fixed-seed "
+        f"mismatch samples at tt, {run.label()}, {run.describe()}.", "Residual histograms")
+
+
+CMP_FIGURES = [("cmp", "t_decide_ns", "decision, 1 mV after auto-zero", "ns"),
+               ("cmp", "cin_ff", "input capacitance a side", "fF"),
+               ("cmp", "kick_mv", "kickback at the TIA outputs", "mV"),
+               ("cmp", "gain_pre", "preamplifier gain", ""),
+               ("cmp", "idd_ua", "supply current, idle", "uA")]
+
+
+def cmp_table(run):
+    corners = run.config.corners
+    lines = ["| Figure | Unit | " + " | ".join(corners) + " |",
+             "|---|---|" + "---|" * len(corners)]
+    for bench, name, words, unit in CMP_FIGURES:
+        cells = [number(run.figures(bench, corner, [name])[name]) for corner in corners]
+        lines.append(f"| {words} | {unit} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + (f"\n\nFrom the bench cmp of {run.describe()}, the "
+                               f"comparator alone, schematic.")
+
+
 def plot_zt_model(run, figures, compare, accuracy):
     fig, (top, bottom) = axes(2)
     freq = compare["frequency"]
@@ -1143,6 +1213,7 @@ def build(args):
                           + check_status([top_run, core_run] + drawn[:-1])),
         "mismatch_table": mismatch_table(args.mismatch, config.corners),
         "open_items": open_items(pending, judgements, misses),
+        "cmp_table": cmp_table(run),
     }
     limits = {"noise_l": limit_of("noise_l.in_pa", "max"),
               "noise_h": limit_of("noise_h.in_pa", "max"),
@@ -1161,6 +1232,9 @@ def build(args):
     fields["figure_startup"] = plot_startup(run, figures)
     fields["figure_offset"] = plot_offset(run, figures, samples, {
         "vos_mv": offset_row, "vcm_v": by_figure.get("offset_l.vcm_v")})
+    fields["figure_dac"] = plot_dac(run, figures)
+    fields["figure_residual"] = plot_residual(run, figures, {
+        "l": by_figure.get("cal_l.residual_mv"), "h": by_figure.get("cal_h.residual_mv")})
     fields["figure_ota"] = plot_ota(run, figures, model[TYPICAL]["ota_open_loop"])
     fields["figure_zt_model"] = plot_zt_model(run, figures, model[TYPICAL]["zt_compare"],
                                               accuracy)

@@ -39,6 +39,8 @@ rdrvn drvn inn 100k noisy=0
 
 .control
 set num_threads=1
+* Sparse 1.3: ngspice has no noise analysis with KLU
+option sparse
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

@@ -20,6 +20,8 @@ ndut vdd 0 inp inn outp outn vcm en rng tia_fit
 .control
 pre_osdi tia.osdi
 set num_threads=1
+* Sparse 1.3: ngspice has no noise analysis with KLU
+option sparse
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

@@ -434,6 +434,28 @@ def tia_run(folder, root):
 
     for index, (vos, vcm) in enumerate(zip(VOS_MV, VCM_V), start=1):
         log(spec / "offset_l" / f"tt_sample_{index}" / "post.log", {"vos_mv": vos, "vcm_v": vcm})
+    trim_run(spec)
+
+
+def trim_run(spec):
+    """Trim benches: a staircase of 128 codes a microsecond each at tt, the
+    comparator's figures at every corner and the samples' residuals."""
+    for rng, lsb in (("l", 1.01), ("h", 1.02)):
+        edges = np.arange(128) * 1e-6
+        time = np.sort(np.concatenate([edges, edges + 0.02e-6, [128e-6]]))
+        code = np.minimum(np.floor(time / 1e-6 + 1e-9).astype(int), 127)
+        vout = lsb * (code - 64) + 0.02 * np.sin(code)
+        table(spec / f"dac_{rng}" / "tt" / "dac_codes.dat",
+              {"time": time, "vout_mv": vout, "thr_mv": np.full(time.size, lsb / 2),
+               "idd_code_ma": np.full(time.size, 1.57)})
+    for index, corner in enumerate(CORNERS):
+        log(spec / "cmp" / corner / "post.log",
+            {"t_decide_ns": 3.5 + index, "cin_ff": 35.0 + index, "kick_mv": 0.5,
+             "gain_pre": 16.0, "idd_ua": 30.0 + 5 * index, "vos_mv": 0.01})
+    for rng in ("l", "h"):
+        for index in range(1, SAMPLES + 1):
+            log(spec / f"cal_{rng}" / f"tt_sample_{index}" / "command.log",
+                {"residual_mv": 0.3 * np.sin(index), "code": 64 + index % 5})
 
 
 def model_run(folder, corner, index):

@@ -78,47 +78,67 @@ CMC sits at 0.66 to 0.73 V and the pull-downs are off
 ## 3. Offset trim
 
 A direct-conversion receiver amplifies the TIA's output offset by 30 to
-50 dB, so the TIA carries a trim of its output offset. `tia_dac` steers 127
-unit currents into INP or INN, with fixed sinks of 64 and 63 units, so the
-code 1000000 gives exactly zero current and no code puts common-mode
-current into Rf. Each code step moves OUTP - OUTN by one LSB of about
-1.0 mV in both ranges, from -64 to +63 LSB. The unit current is VCM over a
-resistor of the same kind as Rf, and steps by five with RNG, so the LSB
-follows Rf over the corners. `tia_cmp` compares the outputs after an
-auto-zero, and the trim adds half an LSB to the comparison, so that a
-successive-approximation search from the MSB down (keep a bit while CMP is
-low) leaves a residual within half an LSB. The calibration logic that runs
-the search is not built yet. The trim must run in the operating DC state,
-with the mixer's LO running and its RF input quiet, because the source
-resistance sets the DC noise gain of the OTA's offset.
+50 dB, so the TIA carries a trim of its output offset. `tia_dac` steers
+current strings into INP or INN, with fixed sinks of 64 and 63 units, so the
+code 1000000 gives exactly zero current and no code puts common-mode current
+into Rf. Each code step moves OUTP - OUTN by one LSB of about 1.0 mV in both
+ranges, from -64 to +63 LSB. The unit current is VCM over a resistor of Rf's
+poly, so the LSB follows Rf over the corners; range H switches in strings
+and sinks of its own for five times the current. The sinks drop 0.48 V over
+poly and the sources are long strings, which keeps the DAC's noise within
+the plan's budget. `tia_cmp` compares the outputs after an auto-zero, and
+the DAC draws one unit out of its P input through a copy of Rf, which puts
+the threshold at +LSB/2, so that a successive-approximation search from
+the MSB down (keep a bit while CMP is low) leaves a residual within half an
+LSB. The calibration logic that runs the search is not built yet. The trim
+must run in the operating DC state, with the mixer's LO running and its RF
+input quiet, because the source resistance sets the DC noise gain of the
+OTA's offset.
+
+| Pin | Direction | Description |
+|---|---|---|
+| D6 to D0 | input | trim code of the selected range; 1000000 gives no trim current |
+| AZ | input | high auto-zeroes the comparator |
+| CMPCLK | input | a rising edge makes a decision |
+| CMP | output | high when OUTP - OUTN is above +LSB/2; low with EN low |
 
 Every bench of the specification drives code 1000000 and holds CMPCLK and
 AZ low (`benches/code_idle.spice`), so every row is measured with the trim
 present. The rows of the trim are the project's own. The figures below come
-from `signoff sim signoff/tia.toml dac_l dac_h cal_l cal_nom_l cmp --corner
-tt` with the bias, core and feedback network extracted and the DAC and
-comparator as schematic. The whole runs are in `doc/results.rst`.
+from `signoff run signoff/tia.toml --only spec` on the tree of this commit
+before the noise decks were set to Sparse 1.3, and for the four noise rows
+from `signoff sim signoff/tia.toml noise_l_fs noise_h_fs --corner tt`, with
+the bias, core and feedback network extracted and the DAC and comparator
+as schematic. The worst corner is given where the row runs at every corner.
 
-| Row | Bench | Limit | tt |
-|---|---|---|---|
-| dac_range_l | dac_l | at least 60 mV each way | 62.81 |
-| dac_range_h | dac_h | at least 60 mV each way | 63.10 |
-| dac_dnl_l | dac_l | at most 0.5 LSB | 0.017 |
-| dac_dnl_h | dac_h | at most 0.5 LSB | 0.028 |
-| noise_l_fs | noise_l_fs | at most 4.0 pA/rtHz | see results |
-| noise_h_fs | noise_h_fs | at most 5.5 pA/rtHz | see results |
-| cmp_time | cmp | at most 50 ns | 3.58 |
-| cmp_offset | cmp | sigma at most 0.8 mV, 30 seeds | 0.161 |
-| cmp_cin | cmp | at most 50 fF | 34.7 |
-| residual_l | cal_l | 3 sigma at most 3 mV, 30 seeds | 0.974 |
-| residual_nom_l | cal_nom_l | within 1 mV | 0.328 |
+| Row | Bench | Limit | tt | worst |
+|---|---|---|---|---|
+| dac_range_l | dac_l | at least 60 mV each way | 63.68 | 62.45 (ff_hot) |
+| dac_range_h | dac_h | at least 60 mV each way | 64.29 | 63.71 (ff_hot) |
+| dac_dnl_l | dac_l | at most 0.5 LSB | 0.063 | 0.082 (ff_hot) |
+| dac_dnl_h | dac_h | at most 0.5 LSB | 0.034 | 0.043 (ff_hot) |
+| noise_l_fs | noise_l_fs | at most 4.0 pA/rtHz | 2.76 | not in that run |
+| noise_h_fs | noise_h_fs | at most 5.5 pA/rtHz | 4.52 | not in that run |
+| dac_noise_l | noise_l_fs | at most 0.6 pA/rtHz | 0.50 | not in that run |
+| dac_noise_h | noise_h_fs | at most 1.3 pA/rtHz | 1.14 | not in that run |
+| cmp_time | cmp | at most 50 ns | 3.58 | 6.26 (ss_cold) |
+| cmp_offset | cmp | sigma at most 0.8 mV, 30 seeds | 0.161 | |
+| cmp_cin | cmp | at most 50 fF | 34.7 | 37.8 (ff_hot) |
+| residual_l | cal_l | 3 sigma at most 3 mV, 30 seeds | -1.11 to 1.08 | |
+| residual_h | cal_h | 3 sigma at most 3 mV, 30 seeds | -0.99 to 1.26 | |
+| residual_nom_l | cal_nom_l | within 1 mV | -0.034 | -0.445 (ff_hot) |
+| residual_nom_h | cal_nom_h | within 1 mV | -0.303 | -0.340 (ss_hot) |
 
 `benches/cal_search.py` is the trim search: for each mismatch sample it
-loads the TIA once through ngspice's shared library, runs the comparator
-after its auto-zero at each trial code, and prints the residual at the code
+loads the TIA once through ngspice's shared library and, at each trial
+code, takes the operating point and then runs the comparator through an
+auto-zero of 200 ns and a decision, and prints the residual at the code
 found. cal_nom_l and cal_nom_h inject 25.5 LSB of offset as input current,
 the worst place for rounding. The planted fault `cmp_inputs_swapped` swaps
-the comparator's inputs in the top and must fail residual_l.
+the comparator's inputs and must fail residual_nom_l in every run, and
+residual_l with `--release` (30 searches one after another). The bench
+`cmp_drift` repeats the comparator's offset search after 9 us of 30 mV of
+overdrive; no row uses it, so it runs with `signoff sim` only.
 
 ## 4. Results
 
@@ -420,7 +440,12 @@ schematic with estimated wire loads, so the drawn top `tia` lacks them:
 its LVS, extraction and function row, and its layout fault, stand on the
 pending list until they are drawn, and `signoff/tia.toml` lists the drawn
 leaves and runs the schematic top with the drawn top's wire loads
-(`benches/top_loads.spice`). The calibration logic, its flow and the
-co-simulated macro are not built yet. The macro's supply straps, pin
-directions and uses, and its pin plan (review findings F1 and F2 in
-`doc/design_review.rst`) come with the drawn calibrated macro.
+(`benches/top_loads.spice`). Row cm_mismatch_l misses by 0.5 mV at one of
+its 30 seeds (0.72051 V against 0.72) and stands on the pending list with
+its figure; the fix, a larger CMFB input pair, redraws the core
+(`doc/failure-cm-mismatch-sample.rst`). With the trim in every bench, the
+whole of CI takes longer than its 15 minutes; `.ci/run` prints its time.
+The calibration logic, its flow and the co-simulated macro are not built
+yet. The macro's supply straps, pin directions and uses, and its pin plan
+(review findings F1 and F2 in `doc/design_review.rst`) come with the drawn
+calibrated macro.

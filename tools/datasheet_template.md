@@ -56,6 +56,13 @@ vout_diff / (iin_p - iin_n), with vout_diff = OUTP - OUTN.
 | VCM  | input     | output common-mode reference of 0.7 V, gate input only |
 | EN   | input     | CMOS level, high turns the TIA on, low collapses every bias |
 | RNG  | input     | CMOS level, low selects range L (20 kohm), high selects range H (4 kohm) |
+| D6 to D0 | input | CMOS level, trim code of the selected range, 1000000 for no trim current |
+| AZ   | input     | CMOS level, high auto-zeroes the comparator |
+| CMPCLK | input   | CMOS level, a rising edge makes a decision |
+| CMP  | output    | CMOS level, high when OUTP - OUTN is above half an LSB; low with EN low |
+
+The trim pins are on the schematic top only: the drawn top does not carry
+the trim yet (section 10).
 
 ## 4. Absolute maximum ratings and operating conditions
 
@@ -203,6 +210,30 @@ Both settling times, with the input common mode and the supply current once
 settled, are given below for each corner.
 
 ${open_table}
+
+### 7.6 Output offset trim
+
+A 7-bit current DAC at the virtual grounds moves OUTP - OUTN by about
+1.0 mV a code in both ranges, from -64 to +63 LSB about code 1000000, which
+gives no trim current at all. The comparator tells whether OUTP - OUTN is
+above half an LSB, after an auto-zero with AZ high. A search from the MSB
+down, keeping a bit while CMP is low, leaves the output within half an LSB
+plus the comparator's offset. The calibration logic that runs the search is
+not part of this TIA yet; benches/cal_search.py runs it on the transistors.
+
+Run the trim in the operating DC state: the mixer's LO running and its RF
+input quiet. The source resistance sets the DC noise gain of the OTA's own
+offset (11 in range L with 2 kohm a side, 1 with the inputs open), and the
+trim corrects the offset that it sees, so a trim with the mixer's switches
+open leaves tens of millivolts at the output in use.
+
+${figure_dac}
+
+${figure_residual}
+
+The comparator's figures at each corner are given below.
+
+${cmp_table}
 
 ## 8. The model and its accuracy
 
