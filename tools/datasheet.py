@@ -230,11 +230,17 @@ class Run:
             values.setdefault(record["row"], []).append(
                 {"where": where, "corner": corner, "kind": kind, "value": value,
                  "unit": record["unit"], "netlist": netlist})
-        if not values:
+        if not values and self.report.get("checks", {}).get("spec", {}).get(
+                "status") not in ("fail", "open"):
             raise DatasheetError(f"{path}: no figures")
         return values
 
     def read_netlists(self, folder):
+        # a run whose extraction failed or stands open writes no netlists;
+        # its transistor figures are then none, and label() says so
+        if not folder.is_dir() and self.report.get("checks", {}).get("pex", {}).get(
+                "status") in ("fail", "open"):
+            return {}
         if not folder.is_dir():
             raise DatasheetError(f"{folder}: no netlists of the run")
         netlists = {}
@@ -277,6 +283,8 @@ class Run:
 
     def label(self):
         """Netlist label of the run's transistor curves."""
+        if not self.netlists:
+            return "not extracted"
         return "extracted" if "extracted" in self.netlists.values() else "schematic"
 
     def netlist_words(self):
@@ -418,7 +426,8 @@ def judge_row(row, run, pending):
     verdict = run.status(row["name"], row.get("stretch"))
     agrees = verdict in ("pass", "fail") and (verdict == "pass") == (status == "met") \
         or verdict.startswith("met") and status == "met" \
-        or verdict.startswith(("missed", "not measured")) and status != "met"
+        or verdict.startswith(("missed", "not measured")) and status != "met" \
+        or verdict == "error" and status == "not measured"
     if not agrees:
         raise DatasheetError(f"row {row['name']}: signoff says {verdict!r}, "
                              f"the figures of values.csv say {status}")
@@ -709,8 +718,8 @@ def plot_dac(run, figures):
     return figures.add(
         "datasheet_dac.png", fig,
         f"Output offset of the trim at each of its 128 codes, read 0.9 us into each code of "
-        f"dac_l and dac_h, and its step against the mean LSB (DNL), at {TYPICAL}, "
-        f"{run.label()}, {run.describe()}.", "Trim transfer and DNL")
+        f"dac_l and dac_h, and its step against the mean LSB (DNL), at {TYPICAL}, with "
+        f"{run.netlist_words()}, {run.describe()}.", "Trim transfer and DNL")
 
 
 def residual_samples(run, bench, row):
@@ -734,7 +743,8 @@ def plot_residual(run, figures, rows):
     return figures.add(
         "datasheet_residual.png", fig,
         f"Output offset left by the trim search (cal_l and cal_h) over the fixed-seed "
-        f"mismatch samples at tt, {run.label()}, {run.describe()}.", "Residual histograms")
+        f"mismatch samples at tt, with {run.netlist_words()}, {run.describe()}.",
+        "Residual histograms")
 
 
 CMP_FIGURES = [("cmp", "t_decide_ns", "decision, 1 mV after auto-zero", "ns"),
@@ -1185,10 +1195,11 @@ def build(args):
             "bound of their statistic, or the least and greatest of their samples, at tt. A "
             "row marked open stands in the pending list and is shown with the figure that the "
             "run gave. The netlist column is the word of values.csv, in which signoff calls a "
-            "figure schematic while any block of its bench is schematic. The blocks of "
-            f"{run.config.name} are {'extracted' if run.label() == 'extracted' else 'schematic'}, "
-            "so its transistor figures are labelled "
-            f"{run.label()} elsewhere in this datasheet. Rows of the model are marked model."),
+            "figure schematic while any block of its bench is schematic. The run "
+            f"{run.config.name} has {run.netlist_words()}, and its transistor figures are "
+            f"labelled {run.label()} elsewhere in this datasheet, though any schematic block "
+            "named here is on the schematic in every bench of the run. Rows of the model are "
+            "marked model."),
         "enable_table": range_table(run, ENABLE_BENCHES, ENABLE_FIGURES),
         "open_table": range_table(run, OPEN_BENCHES, OPEN_FIGURES),
         "ota_table": ota_table(run, model),
