@@ -105,11 +105,11 @@ OTA's offset.
 Every bench of the specification drives code 1000000 and holds CMPCLK and
 AZ low (`benches/code_idle.spice`), so every row is measured with the trim
 present. The rows of the trim are the project's own. The figures below come
-from `signoff run signoff/tia.toml --only spec` on the tree of this commit
-before the noise decks were set to Sparse 1.3, and for the four noise rows
-from `signoff sim signoff/tia.toml noise_l_fs noise_h_fs --corner tt`, with
-the bias, core and feedback network extracted and the DAC and comparator
-as schematic. The worst corner is given where the row runs at every corner.
+from the whole run of `signoff run signoff/tia.toml` in `.ci/run` on a clean
+clone of commit 4837a13, whose inputs the datasheet's commit leaves
+unchanged, with the bias, core and feedback network extracted and the DAC
+and comparator as schematic. The worst corner is given where the row runs
+at every corner.
 
 | Row | Bench | Limit | tt | worst |
 |---|---|---|---|---|
@@ -117,10 +117,10 @@ as schematic. The worst corner is given where the row runs at every corner.
 | dac_range_h | dac_h | at least 60 mV each way | 64.29 | 63.71 (ff_hot) |
 | dac_dnl_l | dac_l | at most 0.5 LSB | 0.063 | 0.082 (ff_hot) |
 | dac_dnl_h | dac_h | at most 0.5 LSB | 0.034 | 0.043 (ff_hot) |
-| noise_l_fs | noise_l_fs | at most 4.0 pA/rtHz | 2.76 | not in that run |
-| noise_h_fs | noise_h_fs | at most 5.5 pA/rtHz | 4.52 | not in that run |
-| dac_noise_l | noise_l_fs | at most 0.6 pA/rtHz | 0.50 | not in that run |
-| dac_noise_h | noise_h_fs | at most 1.3 pA/rtHz | 1.14 | not in that run |
+| noise_l_fs | noise_l_fs | at most 4.0 pA/rtHz | 2.76 | 3.10 (ss_hot) |
+| noise_h_fs | noise_h_fs | at most 5.5 pA/rtHz | 4.52 | 4.96 (ff_hot) |
+| dac_noise_l | noise_l_fs | at most 0.6 pA/rtHz | 0.50 | 0.56 (ff_hot) |
+| dac_noise_h | noise_h_fs | at most 1.3 pA/rtHz | 1.14 | 1.28 (ff_hot) |
 | cmp_time | cmp | at most 50 ns | 3.58 | 6.26 (ss_cold) |
 | cmp_offset | cmp | sigma at most 0.8 mV, 30 seeds | 0.161 | |
 | cmp_cin | cmp | at most 50 fF | 34.7 | 37.8 (ff_hot) |
@@ -444,7 +444,9 @@ leaves and runs the schematic top with the drawn top's wire loads
 its 30 seeds (0.72051 V against 0.72) and stands on the pending list with
 its figure; the fix, a larger CMFB input pair, redraws the core
 (`doc/failure-cm-mismatch-sample.rst`). With the trim in every bench, the
-whole of CI takes longer than its 15 minutes; `.ci/run` prints its time.
+whole of CI takes longer than its 15 minutes: the run of tia.toml in
+`.ci/run` at commit 4837a13 took 979 s for its rows and 305 s for its
+faults, and CI as a whole 23 minutes.
 The calibration logic, its flow and the co-simulated macro are not built
 yet. The macro's supply straps, pin directions and uses, and its pin plan
 (review findings F1 and F2 in `doc/design_review.rst`) come with the drawn
