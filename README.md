@@ -446,7 +446,8 @@ its figure; the fix, a larger CMFB input pair, redraws the core
 (`doc/failure-cm-mismatch-sample.rst`). With the trim in every bench, the
 whole of CI takes longer than its 15 minutes: the run of tia.toml in
 `.ci/run` at commit 4837a13 took 979 s for its rows and 305 s for its
-faults, and CI as a whole 23 minutes.
+faults, and CI as a whole 23 minutes; a later clean-clone run took 19
+minutes.
 The calibration logic, its flow and the co-simulated macro are not built
 yet. The macro's supply straps, pin directions and uses, and its pin plan
 (review findings F1 and F2 in `doc/design_review.rst`) come with the drawn
