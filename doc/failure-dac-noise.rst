@@ -15,8 +15,8 @@ against 22 s with no DAC and 43 s with that DAC and no comparator. The
 cause was not pinned down before the DAC was rebuilt.
 
 The DAC now sinks through LVT NMOS over resistors that drop 0.48 V, so a
-sink's noise is near 2kT/R, and its sources are strings of segments long
-enough for 0.15 of shot noise; range H switches in its own strings and
+sink's noise is near the resistor's 4kT/R, 0.11 of shot noise, and its
+sources are long strings at a large overdrive; range H switches in its own strings and
 sinks rather than raising one string's current five times. Groups of
 identical strings are written with m, so the DAC has 138 MOS instances
 instead of about 250. startup_open_h then took 61 s at tt. The figures of

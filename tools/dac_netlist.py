@@ -21,7 +21,7 @@ RES = "sky130_fd_pr__res_high_po"
 RULE = "* " + "-" * 75
 
 SEG_W, SEG_L = 0.6, 20        # source segment
-SINK_W, SINK_L = 1.6, 4       # sink unit
+SINK_W, SINK_L = 1.6, 4       # sink unit: weak inversion at 0.4 uA, saturated with 0.2 V
 R_REF = 343e3                 # VCM / R_REF = 80 units
 R_FILTER = 300e3              # gate filter of the source array
 R_SINK = 400e3                # degeneration of the 3-unit sink diode
@@ -120,9 +120,10 @@ def netlist():
     add(chain("rflt", "pgr", "pg", R_FILTER, 2, note="300 kohm"))
 
     add(section("Sinks, 64 units on INP and 63 on INN, and 256 and 252 more in range H"))
-    add(["* Each sink drops 0.48 V across its resistor, so its noise is near 2kT/R,",
-         "* about 0.11 of shot noise; 0.2 V is left across the NMOS. The ratios are",
-         "* set by the resistors."])
+    add(["* Each sink drops 0.48 V across its resistor, so its noise is near the",
+         "* resistor's 4kT/R, 2kT/(q 0.48 V) = 0.11 of shot noise, and about 0.2 V is",
+         "* left across the NMOS below a 0.7 V virtual ground. The ratios are set by",
+         "* the resistors."])
     add(string("xnc", "ng", "pg", "VDD", 2, m=6, note="3 range-H cells, 48 units"))
     add([mos("xnd", "ng", "ng", "snd", "VSS", NMOS_LVT, SINK_W, SINK_L, m=3,
              note="3 units, weak inversion")])
@@ -136,7 +137,7 @@ def netlist():
     add(chain("rsln", "ssln", "VSS", R_SINK * 48 / 63, 2, note="scaled 48/63"))
     add(["", "* range H: the gate line is parked at VSS in range L. A foot switch",
          "* would leave the channels on at zero VDS, and their noise reaches INP.",
-         mos("xhgn", "ngh", "hon", "ng", "VSS", NMOS, 1, 0.15, note="TG, ng sits near 1.1 V"),
+         mos("xhgn", "ngh", "hon", "ng", "VSS", NMOS, 1, 0.15, note="TG, passes ng to the range-H sinks in range H"),
          mos("xhgp", "ngh", "honb", "ng", "VDD", PMOS, 1, 0.15),
          mos("xhgc", "ngh", "honb", "VSS", "VSS", NMOS, 1, 0.15),
          mos("xshp", "INP", "ngh", "sshp", "VSS", NMOS_LVT, SINK_W, SINK_L, m=16,
@@ -156,8 +157,10 @@ def netlist():
     add(["* A range-L cell is a string of four segments, 4 units; a range-H cell is",
          "* two strings of two, 16 units more, fed from vddh in range H only. Bits 1",
          "* and 0 stretch a string to 8 and 16 segments in L and to 2 and 4 in H.",
-         "* The long strings keep the noise near 0.15 of shot noise. D high steers",
-         "* a bit to INP, which raises OUTP - OUTN.",
+         "* Long strings run at a large overdrive, so each source's noise stays well",
+         "* under its shot noise (rows dac_noise_l and dac_noise_h). D high steers",
+         "* a bit to INP, which raises OUTP - OUTN. A switch's width follows its",
+         "* bit's current, so each drops a few millivolts at range-H current.",
          mos("xvh", "vddh", "rngb", "VDD", "VDD", PMOS, 40, 0.35, nf=8,
              note="2 mV at 13 uA, the same for every cell")])
     switch = {6: 4, 5: 2, 4: 1, 3: 0.5, 2: 0.5, 1: 0.5, 0: 0.5}
@@ -183,7 +186,8 @@ def netlist():
          "* draws one unit out of THP through a copy of the range's Rf."])
     add(string("xtl", "nt", "pg", "VDD", 4, note="one range-L cell"))
     add(string("xth", "nt", "pg", "vddh", 2, m=2, note="one range-H cell"))
-    add([mos("xtd", "nt", "nt", "VSS", "VSS", NMOS_LVT, 1, 8, m=4, note="4 units"),
+    add([mos("xtd", "nt", "nt", "VSS", "VSS", NMOS_LVT, 1, 8, m=4,
+             note="4 units, long for the 4:1 ratio at 25 to 125 nA a unit"),
          mos("xto", "THP", "nt", "VSS", "VSS", NMOS_LVT, 1, 8, note="1 unit"), "",
          "* copies of Rf and the range-H branch in Rf's poly and width, so the",
          "* threshold follows Rf in both ranges; in fewer, longer pieces, their",
