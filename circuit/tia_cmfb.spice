@@ -28,8 +28,8 @@ xcsn sense OUTN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 xbp   IB   IB    VDD VDD sky130_fd_pr__pfet_01v8     w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=24 ps=24 $ 2 units of the OTA mirror, 10 uA reference
 xtail tail IB    VDD VDD sky130_fd_pr__pfet_01v8     w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=48 ps=48 $ 20 uA, wide for tail headroom at ss_cold
-xina  CMC  sense tail VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=46 ps=46 $ LVT keeps the tail in saturation at 1.7 V
-xinb  ref  VCM   tail VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=46 ps=46
+xina  CMC  sense tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=86 ps=86 $ LVT keeps the tail in saturation at 1.7 V; 40 um2 a side holds the output common mode within about 3 mV sigma
+xinb  ref  VCM   tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=86 ps=86
 xldb  ref  ref   VSS VSS sky130_fd_pr__nfet_01v8     w=4  l=2   ad=1.2 as=1.2 pd=8.6 ps=8.6 $ long mirror for output resistance and offset
 xlda  CMC  ref   VSS VSS sky130_fd_pr__nfet_01v8     w=4  l=2   ad=1.2 as=1.2 pd=8.6 ps=8.6
 

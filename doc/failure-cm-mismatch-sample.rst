@@ -8,14 +8,23 @@ One mismatch sample's common mode at 20.5 mV
 Once tia.toml ran the drawn leaves under the schematic top rather than the
 flat drawn top, the 30 fixed seeds fell on other devices, and sample 29 of
 offset_l settled its output common mode at 0.72051 V, against 0.72 at most
-(row cm_mismatch_l). The 30 samples span 0.6943 to 0.72051 V with a mean of
-0.7040 and a sigma of 5.2 mV, so the sample sits 3.2 sigma above the mean.
-The sample gives the same figure with the first trim DAC and with the rebuilt
-one, so the trim has no part in it.
+(row cm_mismatch_l). The 30 samples spanned 0.6943 to 0.72051 V with a mean
+of 0.7040 and a sigma of 5.2 mV, so the sample sat 3.2 sigma above the
+mean. The sample gave the same figure with the first trim DAC and with the
+rebuilt one, so the trim had no part in it.
 
-By hand, the CMFB's LVT input pair, 20/0.5 um with two fingers a side, has
-19.6 mV um / sqrt(10 um2), about 6.2 mV, of offset sigma, and the loop takes
-it to the output one for one; its NMOS mirror adds some 2 mV. A pair of four
-times the area would halve the sigma, but the pair is inside the drawn
-tia_core, and that redraw is not done. The row stands on signoff/pending with
-its figure.
+Cause. The CMFB's LVT input pair, 20/0.5 um with two fingers a side, has
+19.6 mV um / sqrt(10 um2), about 6.2 mV, of offset sigma by hand, and the
+loop takes it to the output one for one. Its short channel also left the
+error amplifier little gain, so the difference between the CMC node and
+the diode of its NMOS mirror put about 2 mV of systematic error on top
+(0.7019 V mean over the 30 schematic samples).
+
+Fix. The pair is now 40/1 um with four fingers a side, four times the area
+at the same W/L, drawn in the same single-finger ABBA row of tia_core; the
+CMFB column starts 7.2 um further left so that everything right of the
+pair keeps its place. In signoff sim of offset_l at tt over the 30 seeds
+with tia_core extracted, the common mode spans 0.69568 to 0.70748 V, mean
+0.70028 V and sigma 2.9 mV. The longer pair costs CM phase margin and tail
+headroom: at ss_cold, extracted, pm_cm_l is 67.0 deg (45 at least) and the
+CMFB tail keeps 0.244 V (0.15 at least).

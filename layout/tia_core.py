@@ -45,7 +45,7 @@ FET = {
     "c_clpn":  ("nfet_01v8",       1.0,  0.15,   1),
     "c_bp":    ("pfet_01v8",       5.0,  0.5,    2),
     "c_tail":  ("pfet_01v8",       5.0,  0.5,    4),
-    "c_in":    ("pfet_01v8_lvt",  10.0,  0.5,    2),
+    "c_in":    ("pfet_01v8_lvt",  10.0,  1.0,    4),
     "c_ld":    ("nfet_01v8",       4.0,  2.0,    1),
     "c_cc":    ("pfet_01v8",       5.0,  8.0,   40),
 }
@@ -80,7 +80,7 @@ RISER = {
     "vdd":   24.5,      # P1 to P3
     "tap":   30.0,      # N1 tap to R tap
 }
-CMFB_LEFT = -46.0       # left edge of the error amplifier column
+CMFB_LEFT = -53.2       # left edge of the error amplifier column
 
 SWAP = {"x1a": "x1b", "x2a": "x2b", "OUTN": "OUTP", "sd1a": "sd1b", "sc1a": "sc1b", "fa": "fb"}
 MIM_SPACE = 2.00        # capm to the outer riser, above the 1.34 um rule for other met3
