@@ -26,14 +26,14 @@ LOADS = ROOT / "benches" / "top_loads.spice"
 LIBRARY = "/usr/local/lib/libngspice.so"
 
 # Comparator drive of one decision, from the start of its transient. The
-# operating point at the trial code holds the TIA settled, so the transient
-# covers the comparator only: an auto-zero of 200 ns, some six time
-# constants of the preamplifier's 250 kohm loads on their 0.1 pF storage,
-# 50 ns of hold and a clock of 60 ns.
+# operating point at the trial code holds the TIA settled and AZ high, so
+# it stands for an auto-zero run to its end: the plan's 500 ns are some
+# fifteen time constants of the preamplifier's loads on their storage, and
+# bench cmp shows the offset stored within them from a saturated start.
+# The transient covers the fall of AZ, 50 ns of hold and a clock of 60 ns.
 EDGE      = 1e-9
-AZ_RISE   = 10e-9
-AZ_HIGH   = 200e-9
-CLK_RISE  = 260e-9
+AZ_FALL   = 10e-9
+CLK_RISE  = AZ_FALL + 50e-9
 CLK_HIGH  = 60e-9
 STOP      = CLK_RISE + CLK_HIGH + 5e-9
 # also the largest time step that ngspice takes
@@ -55,9 +55,8 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.4g} {level}" for time, level in points) + ")"
 
 
-def deck(header, netlist, high_range, inject_ua):
-    az = pwl([(0, 0), (AZ_RISE, 0), (AZ_RISE + EDGE, "{vdd}"),
-              (AZ_RISE + AZ_HIGH, "{vdd}"), (AZ_RISE + AZ_HIGH + EDGE, 0)])
+def deck(header, netlist, high_range, inject_ua, nodesets=None):
+    az = pwl([(0, "{vdd}"), (AZ_FALL, "{vdd}"), (AZ_FALL + EDGE, 0)])
     clock = pwl([(0, 0), (CLK_RISE, 0), (CLK_RISE + EDGE, "{vdd}"),
                  (CLK_RISE + CLK_HIGH, "{vdd}"), (CLK_RISE + CLK_HIGH + EDGE, 0)])
     half = inject_ua * 1e-6 / 2
@@ -83,13 +82,19 @@ vaz  az_drive     0 {az}
 vclk cmpclk_drive 0 {clock}
 
 xdut vdd 0 inp inn outp outn vcm en rng d6 d5 d4 d3 d2 d1 d0 cmpclk az cmp tia
-
+{nodeset_lines(nodesets or {})}
 .control
 set num_threads=1
 .endc
 
 .end
 """
+
+
+def nodeset_lines(nodesets):
+    if not nodesets:
+        return ""
+    return "\n".join(f".nodeset v({name})={volts:.6g}" for name, volts in nodesets.items()) + "\n"
 
 
 # ---------------------------------------------------------------------------
@@ -144,6 +149,9 @@ class Ngspice:
         self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
         self.library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
+        self.library.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.library.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+        self.library.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
         self.library.ngSpice_Init(*self.callbacks, None, None, None, None)
 
     def receive(self, text, ident, user):
@@ -171,6 +179,17 @@ class Ngspice:
             failure = f"returned {code}"
         if failure is not None:
             raise MeasureError(f"ngspice '{text}': {failure}")
+
+    def names(self):
+        """Names of the vectors of the current plot."""
+        plot = self.library.ngSpice_CurPlot()
+        if not plot:
+            raise MeasureError("ngspice has no current plot")
+        vectors = self.library.ngSpice_AllVecs(plot)
+        names = []
+        while vectors and vectors[len(names)]:
+            names.append(vectors[len(names)].decode())
+        return names
 
     def vector(self, name):
         info = self.library.ngGet_Vec_Info(name.encode())
@@ -277,6 +296,36 @@ class Sample:
         return self.operating_point(0)
 
 
+# A full operating point of the TIA takes about a thousand Newton
+# iterations of gmin stepping, most of them for the bias and trim reference
+# loops. The sample is therefore solved at both ends of the code range and
+# loaded again with a nodeset of every node that the code moves by less
+# than NODESET_SPREAD, at the mean of the two. Every operating point after
+# that converges directly, in some ten iterations, to the same solution.
+NODESET_CODES  = (0, 127)
+NODESET_SPREAD = 0.1
+
+
+def starting_point(sample):
+    """Nodesets for the nodes that the code hardly moves."""
+    solutions = []
+    for code in NODESET_CODES:
+        sample.apply(code)
+        sample.run("op")
+        names = [name for name in sample.session.names() if "#" not in name]
+        if not names:
+            raise MeasureError(f"the operating point at code {code} holds no node voltage")
+        solutions.append({name: float(sample.session.vector(name)[0]) for name in names})
+    low, high = solutions
+    if set(low) != set(high):
+        raise MeasureError("the operating points at both ends hold different nodes")
+    nodesets = {name: (low[name] + high[name]) / 2 for name in sorted(low)
+                if abs(high[name] - low[name]) < NODESET_SPREAD}
+    if not nodesets:
+        raise MeasureError("the code moves every node, no nodeset is left")
+    return nodesets
+
+
 def calibrate(sample):
     """Search, then the figures at the final code and one line a decision."""
     found = search(sample.decide)
@@ -332,6 +381,22 @@ def copy_input(folder, name, source):
     return target
 
 
+def ngspice_init():
+    """Commands of the .spiceinit that signoff gives every ngspice run. The
+    shared library does not read it, and without its ngbehavior the kit's
+    multi-finger devices and mismatch draws differ from the decks'."""
+    path = Path(setting("SPICE_USERINIT_DIR")) / ".spiceinit"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"ngspice init {path}: {error}") from error
+    lines = [line.strip() for line in text.splitlines()]
+    lines = [line for line in lines if line and not line.startswith(("*", "#"))]
+    if not any(line.replace(" ", "").startswith("setngbehavior=") for line in lines):
+        raise MeasureError(f"{path} sets no ngbehavior")
+    return lines
+
+
 def measure(options):
     folder = Path(setting("SIGNOFF_DIR")).resolve()
     header = copy_input(folder, "header.spice", setting("SIGNOFF_HEADER"))
@@ -342,16 +407,26 @@ def measure(options):
         raise MeasureError(f"SIGNOFF_VDD: {error}") from error
     floor_ma = bench.idd_floor_ma()
 
-    path = folder / "search.sp"
-    path.write_text(deck(header, netlist, options.range == "H", options.inject_ua))
+    high_range = options.range == "H"
+    start = folder / "start.sp"
+    start.write_text(deck(header, netlist, high_range, options.inject_ua))
+    init = ngspice_init()
 
     # BSIM4 writes its parameter checks into the working folder
     os.chdir(folder)
     session = Ngspice()
     try:
+        for line in init:
+            session.command(line)
+        session.command(f"source {start}")
+        sample = Sample(session, vdd, floor_ma)
+        nodesets = starting_point(sample)
+        path = folder / "search.sp"
+        path.write_text(deck(header, netlist, high_range, options.inject_ua, nodesets))
+        session.command("remcirc")
         session.command(f"source {path}")
         session.command("save " + " ".join(SAVED))
-        return calibrate(Sample(session, vdd, floor_ma))
+        return calibrate(sample)
     finally:
         (folder / "search.log").write_text("\n".join(session.lines) + "\n")
 

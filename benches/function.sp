@@ -34,7 +34,7 @@ set wr_vecnames
 option numdgt=12
 
 save outp outn i(vsup)
-tran 10n 80u 0 10n uic
+tran 10n 80u 0 40n uic
 let vout = v(outp) - v(outn)
 let idd = -i(vsup)
 wrdata function.dat vout idd

@@ -25,7 +25,7 @@ set wr_vecnames
 option numdgt=12
 
 save inp inn outp outn vdd xdut.xbias.nr i(vsup) i(vrref)
-tran 5n 16u 0 5n uic
+tran 5n 16u 0 20n uic
 let r_bias = 0.1 / -i(vrref)
 let vin_cm = (v(inp) + v(inn)) / 2
 let vout_cm = (v(outp) + v(outn)) / 2

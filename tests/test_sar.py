@@ -278,14 +278,14 @@ def test_failures_in_the_ngspice_log_are_found():
 # Bench on ideal stand-in cells through the shared library
 # ---------------------------------------------------------------------------
 
-def run_bench(folder, *options, cells=None):
+def run_bench(folder, *options, cells=None, init=None):
     netlist = case("sar/cells.spice")
     if cells is not None:
         netlist = folder / "cells_in.spice"
         netlist.write_text(cells(case("sar/cells.spice").read_text()))
     env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="tt", SIGNOFF_TEMP="27",
                SIGNOFF_VDD="1.8", SIGNOFF_SEED="1", SIGNOFF_HEADER=str(case("sar/header.spice")),
-               SIGNOFF_NETLIST=str(netlist))
+               SIGNOFF_NETLIST=str(netlist), SPICE_USERINIT_DIR=str(init or case("sar/init/.spiceinit").parent))
     return subprocess.run([sys.executable, str(BENCH), *options], cwd=ROOT, env=env,
                           capture_output=True, text=True, timeout=60)
 
@@ -297,7 +297,8 @@ def test_bench_finds_the_code_of_an_injected_offset(case_dir):
     figures = parse_figures(done.stdout)
     assert figures["code"] == 39
     assert figures["residual_mv"] == pytest.approx(0.2, abs=0.03)
-    assert figures["n_sims"] == 8
+    # two operating points for the starting point, seven decisions, the final code
+    assert figures["n_sims"] == 10
     assert figures["idd_ma"] == pytest.approx(1.5, rel=1e-3)
 
 
@@ -325,3 +326,10 @@ def test_bench_fails_on_a_broken_sample(case_dir, cells, message):
 def test_bench_needs_its_range(case_dir):
     done = run_bench(case_dir)
     assert done.returncode != 0 and "--range" in done.stderr
+
+
+def test_bench_needs_the_ngspice_init_of_signoff(case_dir, tmp_path):
+    # an init folder without .spiceinit: the search cannot run as the decks do
+    done = run_bench(case_dir, "--range", "L", init=tmp_path)
+    assert done.returncode != 0
+    assert "measurement failed" in done.stderr and ".spiceinit" in done.stderr
