@@ -21,10 +21,13 @@ the diode of its NMOS mirror put about 2 mV of systematic error on top
 (0.7019 V mean over the 30 schematic samples).
 
 Fix. The pair is now 40/1 um with four fingers a side, four times the area
-at the same W/L, drawn in the same single-finger ABBA row of tia_core; the
-CMFB column starts 7.2 um further left so that everything right of the
-pair keeps its place. In signoff sim of offset_l at tt over the 30 seeds
-with tia_core extracted, the common mode spans 0.69568 to 0.70748 V, mean
-0.70028 V and sigma 2.9 mV. The longer pair costs CM phase margin and tail
-headroom: at ss_cold, extracted, pm_cm_l is 67.0 deg (45 at least) and the
-CMFB tail keeps 0.244 V (0.15 at least).
+at the same W/L, drawn in the same single-finger ABBA row of tia_core. The
+row grows 7.2 um to the right and the MOS capacitor and zero resistor move
+with it, so the core keeps its left edge and the top's landings. The CMFB's
+VDD riser, which then met an OTA riser, now runs at x = -16 um between the
+OTA's risers. The top's LVS cannot run until the trim is drawn, so the
+drawn top was extracted by Magic before and after the change and compared
+by netgen: the netlists match uniquely, with the pair's W and L as the only
+property errors. The longer pair costs CM phase margin and tail headroom:
+at ss_cold, extracted, pm_cm_l is 67.0 deg (45 at least) and the CMFB tail
+keeps 0.244 V (0.15 at least), in signoff sim of loop_l and loop_h.

@@ -80,7 +80,8 @@ RISER = {
     "vdd":   24.5,      # P1 to P3
     "tap":   30.0,      # N1 tap to R tap
 }
-CMFB_LEFT = -53.2       # left edge of the error amplifier column
+CMFB_LEFT = -46.0       # left edge of the error amplifier column
+CMFB_VDD  = -16.0       # VDD riser to the CMFB rows, between the OTA's at -18.8 and -13
 
 SWAP = {"x1a": "x1b", "x2a": "x2b", "OUTN": "OUTP", "sd1a": "sd1b", "sc1a": "sc1b", "fa": "fb"}
 MIM_SPACE = 2.00        # capm to the outer riser, above the 1.34 um rule for other met3
@@ -412,8 +413,8 @@ def cmfb(c, hooks):
         vdd.append(row.y("VDD"))
         zc.append(row.y("zc"))
         y = row.next
-    c2.rail("VDD", x_col - 1.0, right + 1.5)
-    riser(c, right + 1.0, [hooks["VDD"]] + vdd)
+    c2.rail("VDD", x_col - 1.0, CMFB_VDD + 0.5)
+    riser(c, CMFB_VDD, [hooks["VDD"]] + vdd)
     riser(c, x1 + 2.5, zc)
     c.box("nwell", x_col - 1.5, c2.ybottom + 0.2, x1 + 1.7, c2.y1 + 1.0)
     c.box("nwell", x0 - 1.7, y + BAND_GAP + 0.2, x1 + 1.7, ytop)
