@@ -43,7 +43,7 @@ DRAWN      := tia_bias tia_feedback tia_layout
 MODEL_OSDI := build/model/tia.osdi
 WIRES      := build/wires/top_wires.spice
 
-.PHONY: all deps typ corners crossings post mc test signoff record layout wires model datasheet clean
+.PHONY: all deps typ corners crossings post mc test check-model check-trim signoff record layout wires model datasheet clean
 
 all: typ
 
@@ -144,6 +144,14 @@ test: deps $(GDS) $(TOP_LEF)
 	$(PYTHON) tools/datasheet.py --out build/datasheet
 	@echo "--- signoff/pending"
 	@cat signoff/pending
+
+# Own tests of two planted faults in tia.toml: a row's bench at tt alone,
+# which fails on a missed row and prints signoff's line of it
+check-model: deps $(GDS)
+	$(SIGNOFF) sim $(CONFIG) model --corner tt -j 1 --out build/check/model
+
+check-trim: deps $(GDS)
+	$(SIGNOFF) sim $(CONFIG) cal_l --corner tt --samples 2 -j 2 --out build/check/trim
 
 signoff: deps $(GDS)
 	$(SIGNOFF) run $(CONFIG)

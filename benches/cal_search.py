@@ -30,11 +30,12 @@ LIBRARY = "/usr/local/lib/libngspice.so"
 # it stands for an auto-zero run to its end: the plan's 500 ns are some
 # fifteen time constants of the preamplifier's loads on their storage, and
 # bench cmp shows the offset stored within them from a saturated start.
-# The transient covers the fall of AZ, 50 ns of hold and a clock of 60 ns.
+# The transient covers the fall of AZ, 50 ns of hold and a clock of 20 ns,
+# three times the slowest decision of bench cmp (6.3 ns at ss_cold).
 EDGE      = 1e-9
 AZ_FALL   = 10e-9
 CLK_RISE  = AZ_FALL + 50e-9
-CLK_HIGH  = 60e-9
+CLK_HIGH  = 20e-9
 STOP      = CLK_RISE + CLK_HIGH + 5e-9
 # also the largest time step that ngspice takes
 STEP      = 5e-9

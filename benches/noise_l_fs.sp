@@ -62,17 +62,7 @@ let vn_out = onoise_spectrum
 print vn_out
 print all > noise_parts.txt
 
-* Density from 1 kHz to 10 MHz for the datasheet curve, written after every
-* printed figure so that none of them moves. The spectrum is the plot just
-* before the integrated noise that noise leaves current.
-set wr_singlescale
-set wr_vecnames
-ac dec 10 1k 10Meg
-let zt = v(outp) - v(outn)
-wrdata noise_zt.dat zt
-noise v(outp,outn) iinp dec 10 1k 10Meg
-setplot previous
-wrdata noise_out.dat onoise_spectrum
+* The density curve of the datasheet comes from noise_l alone.
 .endc
 
 .end

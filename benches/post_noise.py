@@ -20,6 +20,11 @@ SHOWN = 6
 FEEDBACK = re.compile(r"xdut\.xfb\.")
 FLAT = re.compile(r"xdut\.(x[^.]+)")
 TRIM = re.compile(r"\.xdac\.")
+# --point: the deck ran the 500 kHz point alone, with no density curve
+POINT = "--point" in sys.argv[1:]
+if POINT:
+    sys.argv.remove("--point")
+
 # the TG and poly flicker move the share slightly off 8kT/Rf
 RF_AGREEMENT = 0.05
 
@@ -69,7 +74,10 @@ def measure(folder):
     trim = sum(trim_parts) / total
     bench.emit("dac_noise_pa", in_a * math.sqrt(trim) * 1e12)
 
-    # density curve of the sweep, in A/rtHz
+    # density curve of the sweep, in A/rtHz; the full-scale decks run the
+    # 500 kHz point alone
+    if POINT:
+        return
     out = read_wrdata(folder / "noise_out.dat", ["onoise_spectrum"])
     ac = read_wrdata(folder / "noise_zt.dat", ["zt"])
     density = input_density(out["frequency"], out["onoise_spectrum"],

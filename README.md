@@ -130,13 +130,21 @@ at every corner.
 | residual_nom_h | cal_nom_h | within 1 mV | -0.303 | -0.340 (ss_hot) |
 
 `benches/cal_search.py` is the trim search: for each mismatch sample it
-loads the TIA once through ngspice's shared library and, at each trial
-code, takes the operating point and then runs the comparator through an
-auto-zero of 200 ns and a decision, and prints the residual at the code
-found. cal_nom_l and cal_nom_h inject 25.5 LSB of offset as input current,
+loads the TIA through ngspice's shared library, under the same ngspice init
+as signoff's decks, and at each trial code solves the operating point with
+AZ high, which stands for an auto-zero run to its end, then runs the fall
+of AZ, 50 ns of hold and a decision, and prints the residual at the code
+found. The sample is first solved at codes 0 and 127, and every node that
+the code moves by less than 0.1 V is then given as a nodeset, so that each
+later operating point converges in some ten iterations instead of a
+thousand of gmin stepping, to the same solution. cal_nom_l and cal_nom_h inject 25.5 LSB of offset as input current,
 the worst place for rounding. The planted fault `cmp_inputs_swapped` swaps
-the comparator's inputs and must fail residual_nom_l in every run, and
-residual_l with `--release` (30 searches one after another). The bench
+the comparator's inputs. In every run its own test, `make check-trim`,
+runs cal_l over the first two seeds of residual_l at tt and must print
+the row as missed; with `--release`, `cmp_inputs_swapped_seeds` must fail
+residual_l over all 30 seeds (30 searches one after another). The fault
+`cf_on_switch_node` runs the model bench at tt alone in the same way
+(`make check-model`), as it fails model_agreement at every corner. The bench
 `cmp_drift` repeats the comparator's offset search after 9 us of 30 mV of
 overdrive; no row uses it, so it runs with `signoff sim` only.
 
