@@ -81,7 +81,7 @@ RISER = {
     "tap":   30.0,      # N1 tap to R tap
 }
 CMFB_LEFT = -46.0       # left edge of the error amplifier column
-CMFB_VDD  = -16.0       # VDD riser to the CMFB rows, between the OTA's at -18.8 and -13
+CMFB_VDD  = -17.3       # VDD riser to the CMFB rows, between the OTA's riser at -18.8 and the top's output drop at -15.3
 
 SWAP = {"x1a": "x1b", "x2a": "x2b", "OUTN": "OUTP", "sd1a": "sd1b", "sc1a": "sc1b", "fa": "fb"}
 MIM_SPACE = 2.00        # capm to the outer riser, above the 1.34 um rule for other met3
