@@ -299,31 +299,28 @@ class Sample:
 
 # A full operating point of the TIA takes about a thousand Newton
 # iterations of gmin stepping, most of them for the bias and trim reference
-# loops. The sample is therefore solved at both ends of the code range and
-# loaded again with a nodeset of every node that the code moves by less
-# than NODESET_SPREAD, at the mean of the two. Every operating point after
-# that converges directly, in some ten iterations, to the same solution.
-NODESET_CODES  = (0, 127)
-NODESET_SPREAD = 0.1
+# loops. The sample is therefore solved once at the first trial code and
+# loaded again with a nodeset of every node that sits more than
+# NODESET_RAIL from both rails there. The code's own logic levels sit on
+# the rails and stay free; every other node moves by less than 0.1 V over
+# the codes. Every operating point after that converges directly, in some
+# ten iterations, to the same solution.
+NODESET_CODE = 64
+NODESET_RAIL = 0.1
 
 
 def starting_point(sample):
-    """Nodesets for the nodes that the code hardly moves."""
-    solutions = []
-    for code in NODESET_CODES:
-        sample.apply(code)
-        sample.run("op")
-        names = [name for name in sample.session.names() if "#" not in name]
-        if not names:
-            raise MeasureError(f"the operating point at code {code} holds no node voltage")
-        solutions.append({name: float(sample.session.vector(name)[0]) for name in names})
-    low, high = solutions
-    if set(low) != set(high):
-        raise MeasureError("the operating points at both ends hold different nodes")
-    nodesets = {name: (low[name] + high[name]) / 2 for name in sorted(low)
-                if abs(high[name] - low[name]) < NODESET_SPREAD}
+    """Nodesets for the nodes off the rails at the first trial code."""
+    sample.apply(NODESET_CODE)
+    sample.run("op")
+    names = [name for name in sample.session.names() if "#" not in name]
+    if not names:
+        raise MeasureError(f"the operating point at code {NODESET_CODE} holds no node voltage")
+    volts = {name: float(sample.session.vector(name)[0]) for name in sorted(names)}
+    nodesets = {name: value for name, value in volts.items()
+                if NODESET_RAIL < value < sample.vdd - NODESET_RAIL}
     if not nodesets:
-        raise MeasureError("the code moves every node, no nodeset is left")
+        raise MeasureError("every node sits on a rail, no nodeset is left")
     return nodesets
 
 

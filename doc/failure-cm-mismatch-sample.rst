@@ -24,8 +24,8 @@ Fix. The pair is now 40/1 um with four fingers a side, four times the area
 at the same W/L, drawn in the same single-finger ABBA row of tia_core. The
 row grows 7.2 um to the right and the MOS capacitor and zero resistor move
 with it, so the core keeps its left edge and the top's landings. The CMFB's
-VDD riser, which then met an OTA riser, now runs at x = -16 um between the
-OTA's risers. The top's LVS cannot run until the trim is drawn, so the
+VDD riser, which then met an OTA riser, now runs at x = -17.3 um, between
+that riser and the top's drop to the core's output rail. The top's LVS cannot run until the trim is drawn, so the
 drawn top was extracted by Magic before and after the change and compared
 by netgen: the netlists match uniquely, with the pair's W and L as the only
 property errors. The longer pair costs CM phase margin and tail headroom:

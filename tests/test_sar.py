@@ -297,8 +297,8 @@ def test_bench_finds_the_code_of_an_injected_offset(case_dir):
     figures = parse_figures(done.stdout)
     assert figures["code"] == 39
     assert figures["residual_mv"] == pytest.approx(0.2, abs=0.03)
-    # two operating points for the starting point, seven decisions, the final code
-    assert figures["n_sims"] == 10
+    # one operating point for the starting point, seven decisions, the final code
+    assert figures["n_sims"] == 9
     assert figures["idd_ma"] == pytest.approx(1.5, rel=1e-3)
 
 
