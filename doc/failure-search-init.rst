@@ -26,8 +26,13 @@ current reads 1.579 mA against 1.570 mA without it.
 Found while the search's time was taken apart: every operating point took
 about a thousand Newton iterations of gmin stepping. A nodeset on the
 trim reference's gate line alone let the DAC converge in 29 iterations in
-a deck of its own, to the same currents. The search now solves each sample
-at codes 0 and 127 and gives every node that the code moves by less than
-0.1 V as a nodeset; each later operating point converges in about ten
-iterations, and at seed 1 the outputs at codes 64, 32, 48, 0 and 127 agree
-with those of full gmin stepping to 0.05 uV.
+a deck of its own, to the same currents. The search now solves each
+sample once at code 64 and gives every node that sits more than 0.1 V from
+both rails as a nodeset, which leaves the code's logic levels free; each
+later operating point converges in about ten iterations. At seed 1, with
+the nodes that codes 0 and 127 move by under 0.1 V as nodesets, the
+outputs at codes 64, 32, 48, 0 and 127 agreed with those of full gmin
+stepping to 0.05 uV. The rail rule, run together with the clock cut from
+60 to 20 ns, gave the same codes as that rule, and residuals within
+0.1 uV, at seeds 1 and 2 of cal_l at tt, cal_nom_l at ss_cold and
+cal_nom_h at ff_hot.

@@ -134,10 +134,10 @@ loads the TIA through ngspice's shared library, under the same ngspice init
 as signoff's decks, and at each trial code solves the operating point with
 AZ high, which stands for an auto-zero run to its end, then runs the fall
 of AZ, 50 ns of hold and a decision, and prints the residual at the code
-found. The sample is first solved at codes 0 and 127, and every node that
-the code moves by less than 0.1 V is then given as a nodeset, so that each
-later operating point converges in some ten iterations instead of a
-thousand of gmin stepping, to the same solution. cal_nom_l and cal_nom_h inject 25.5 LSB of offset as input current,
+found. The sample is first solved at code 64, and every node more than
+0.1 V from both rails is then given as a nodeset, so that each later
+operating point converges in some ten iterations instead of a thousand of
+gmin stepping, to the same solution. cal_nom_l and cal_nom_h inject 25.5 LSB of offset as input current,
 the worst place for rounding. The planted fault `cmp_inputs_swapped` swaps
 the comparator's inputs. In every run its own test, `make check-trim`,
 runs cal_l over the first two seeds of residual_l at tt and must print
