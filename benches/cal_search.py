@@ -300,27 +300,26 @@ class Sample:
 # A full operating point of the TIA takes about a thousand Newton
 # iterations of gmin stepping, most of them for the bias and trim reference
 # loops. The sample is therefore solved once at the first trial code and
-# loaded again with a nodeset of every node that sits more than
-# NODESET_RAIL from both rails there. The code's own logic levels sit on
-# the rails and stay free; every other node moves by less than 0.1 V over
-# the codes. Every operating point after that converges directly, in some
-# ten iterations, to the same solution.
+# loaded again with a nodeset of every node but the code's own logic
+# levels, the bit drivers and their inverses in the DAC, which swing from
+# rail to rail. No other node moves by more than some 60 mV over the codes.
+# Every operating point after that converges directly, in some ten
+# iterations, to the same solution.
 NODESET_CODE = 64
-NODESET_RAIL = 0.1
+CODE_NODES   = re.compile(r"d\d|d\d_drive|xdut\.xdac\.db\d")
 
 
 def starting_point(sample):
-    """Nodesets for the nodes off the rails at the first trial code."""
+    """Nodesets for every node but the code's logic levels."""
     sample.apply(NODESET_CODE)
     sample.run("op")
     names = [name for name in sample.session.names() if "#" not in name]
     if not names:
         raise MeasureError(f"the operating point at code {NODESET_CODE} holds no node voltage")
-    volts = {name: float(sample.session.vector(name)[0]) for name in sorted(names)}
-    nodesets = {name: value for name, value in volts.items()
-                if NODESET_RAIL < value < sample.vdd - NODESET_RAIL}
+    nodesets = {name: float(sample.session.vector(name)[0]) for name in sorted(names)
+                if not CODE_NODES.fullmatch(name)}
     if not nodesets:
-        raise MeasureError("every node sits on a rail, no nodeset is left")
+        raise MeasureError("no node is left for a nodeset")
     return nodesets
 
 

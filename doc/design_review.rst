@@ -499,8 +499,19 @@ concern the calibration logic, which is not built yet, and wait for it.
        minutes: the first DAC slowed every transient, the comparator bench
        repeated its offset search after a 9 us overdrive at every seed,
        and the fault reran residual_l's 30 searches one after another.
-     - The rebuilt DAC, KLU as ngspice's solver, the drift search in its
-       own bench cmp_drift at the corners only, a search transient of
-       325 ns, and the fault against residual_nom_l in CI and residual_l
-       with --release.
-     - ``.ci/run`` prints its own time; see the README for the last run.
+       With the rebuilt DAC, CI still took 18 to 21 minutes: each trial
+       code of the search began with about a thousand Newton iterations of
+       gmin stepping, and two faults ran a command bench at five corners
+       one after another.
+     - The rebuilt DAC, KLU as ngspice's solver, and the drift search in
+       its own bench cmp_drift, outside the whole run. The search runs
+       under signoff's ngspice init, starts every operating point from a
+       nodeset taken at code 64, holds AZ high in it and clocks for 20 ns
+       (``doc/failure-search-init.rst``). The start-up, function, loop and
+       offset benches take larger steps in their quiet stretches, checked
+       against the old steps at one corner each; the full-scale noise
+       decks run 500 kHz alone. The faults
+       cf_on_switch_node and cmp_inputs_swapped run their row's bench at
+       tt through ``make check-model`` and ``make check-trim``.
+     - ``.ci/run`` prints its own time; README section 10 gives the last
+       clean-clone run.

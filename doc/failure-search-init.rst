@@ -27,12 +27,16 @@ Found while the search's time was taken apart: every operating point took
 about a thousand Newton iterations of gmin stepping. A nodeset on the
 trim reference's gate line alone let the DAC converge in 29 iterations in
 a deck of its own, to the same currents. The search now solves each
-sample once at code 64 and gives every node that sits more than 0.1 V from
-both rails as a nodeset, which leaves the code's logic levels free; each
-later operating point converges in about ten iterations. At seed 1, with
-the nodes that codes 0 and 127 move by under 0.1 V as nodesets, the
-outputs at codes 64, 32, 48, 0 and 127 agreed with those of full gmin
-stepping to 0.05 uV. The rail rule, run together with the clock cut from
-60 to 20 ns, gave the same codes as that rule, and residuals within
-0.1 uV, at seeds 1 and 2 of cal_l at tt, cal_nom_l at ss_cold and
-cal_nom_h at ff_hot.
+sample once at code 64 and gives every node as a nodeset but the code's
+own logic levels, the bit drivers and their inverses in the DAC; no other
+node moves by more than some 60 mV over the codes. Each later operating
+point converges in about ten iterations. At seed 1, with the nodes that
+codes 0 and 127 move by under 0.1 V as nodesets, the outputs at codes 64,
+32, 48, 0 and 127 agreed with those of full gmin stepping to 0.05 uV. A
+first rule, every node more than 0.1 V from both rails, left nodes free
+that only leakage holds; at ff_cold, -40 C, every operating point fell
+back to gmin stepping and each search took twice as long. With the rule
+as built, cal_nom_l at ff_cold, cal_nom_h at ss_cold and seeds 1 and 2 of
+cal_l and cal_h at tt need gmin stepping at the first operating point
+only, and give the codes and residuals of the whole run before, to
+0.03 uV.

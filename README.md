@@ -134,8 +134,8 @@ loads the TIA through ngspice's shared library, under the same ngspice init
 as signoff's decks, and at each trial code solves the operating point with
 AZ high, which stands for an auto-zero run to its end, then runs the fall
 of AZ, 50 ns of hold and a decision, and prints the residual at the code
-found. The sample is first solved at code 64, and every node more than
-0.1 V from both rails is then given as a nodeset, so that each later
+found. The sample is first solved at code 64, and every node but the
+code's own logic levels is then given as a nodeset, so that each later
 operating point converges in some ten iterations instead of a thousand of
 gmin stepping, to the same solution. cal_nom_l and cal_nom_h inject 25.5 LSB of offset as input current,
 the worst place for rounding. The planted fault `cmp_inputs_swapped` swaps
@@ -320,7 +320,8 @@ each fail a check: `miller_via_missing` leaves out a via of the core (lvs of
 feedback network to the other side's core rail (lvs of
 `signoff/tia_layout.toml`), and `bias_no_startup` and `cf_on_switch_node`
 change the schematic and the drawing of the bias and of the feedback network
-together (rows bias_start and model_agreement of `signoff/tia.toml`).
+together (row bias_start of `signoff/tia.toml`, and model_agreement through
+`make check-model`).
 `no_output_pulldown_l` and `no_output_pulldown_h` take the output pull-downs
 out of the OTA's schematic and of the drawn core (rows startup_open_l and
 startup_open_h).
@@ -329,7 +330,9 @@ startup_open_h).
 and the check rebuilt of `signoff/tia_layout.toml` requires the committed
 file to equal a fresh one. The drawn top cannot be extracted against the
 top schematic while it lacks the trim, so `make test` does not build the
-fresh file now and the check stands on the pending list.
+fresh file now and the check stands on the pending list. The committed
+file predates the larger CMFB pair, whose redraw left the top's own wires
+where they were (`doc/failure-cm-mismatch-sample.rst`).
 
 ## 6. Behavioural model
 
@@ -362,7 +365,9 @@ bench at tt.
 The planted fault `cf_on_switch_node` connects each feedback capacitor to
 the node between the range-H resistor and its transmission gate, in the
 schematic and in the drawing. The model, which keeps Cf across Rf in both
-ranges, cannot follow it, so model_agreement must fail.
+ranges, cannot follow it, so model_agreement must fail. It fails at every
+corner, so its own test, `make check-model`, runs the model bench at tt alone
+and must print the row as missed.
 
 ## 7. Set-up
 
@@ -406,6 +411,8 @@ each missed row and fail only on a crash or an unmeasured row, because
 | `make crossings` | every bench at the supply crossings and at passives against transistors, and the open-input start-up at ss_cold and 1.8 V |
 | `make mc` | offset_l, small_h, loop_h and the trim searches cal_l and cal_h over 30 fixed seeds at each corner, into `doc/mismatch.csv` |
 | `make test` | pytest, whole sign-off of every configuration, pending list |
+| `make check-model` | the model bench at tt; fails on a missed row (own test of the fault `cf_on_switch_node`) |
+| `make check-trim` | cal_l over the first two seeds at tt; fails on a missed row (own test of the fault `cmp_inputs_swapped`) |
 | `make record` | whole runs of the TIA and of the drawn blocks, then `doc/results.rst` with the last crossings, corners and mismatch |
 | `make datasheet` | whole runs of every configuration, then `doc/datasheet.md` and its plots |
 | `make model` | compiles the model, then fits it and compares it with the transistors at tt |
