@@ -217,32 +217,30 @@ whole extracted top and gives the same figures as in `tia`.
 | `signoff/tia_feedback.toml` | rh_n | feedback_h | 70 to 74 dBohm | 71.99 | 70.48 at ff_cold |
 | `signoff/tia_layout.toml` | function | function | at most 2.0 dB | 0.1143 | 1.577 at ff_cold |
 
-`make mc` ran offset_l, small_h and loop_h over the same 30 fixed seeds at
-every corner on the whole extracted top, at commit a012583, whose only
-uncommitted changes during the sweep were comments and documents
-(`doc/mismatch.csv`). The table gives the output offset (3 sigma bounds), the
-settled output common mode, the supply current with its spread, and the
-least bw_h and pm_diff_h of the samples.
+`make mc` ran offset_l, small_h, loop_h and the trim searches cal_l and
+cal_h over the same 30 fixed seeds at every corner, with the bias, core and
+feedback network extracted and the DAC and comparator as schematic, at
+commit 9b39919 (`doc/mismatch.csv`, summarised at 1bbc5d4, which changes
+only the summary's tool). The table gives the output offset (3 sigma
+bounds), the settled output common mode, the supply current with its
+spread, the least bw_h and pm_diff_h of the samples, and 3 sigma of the
+residual offset after the trim search in each range.
 
-| Corner | Offset (mV) | Common mode (V) | Supply (mA) | Spread (%) | Least bw_h (MHz) | Least pm_diff_h (deg) |
-|---|---|---|---|---|---|---|
-| tt | -28.82 to 33.64 | 0.6923 to 0.7109 | 1.535 | 4.5 | 4.841 | 64.76 |
-| ss_cold | -30.24 to 34.57 | 0.6902 to 0.7092 | 0.968 | 6.1 | 3.874 | 70.00 |
-| ss_hot | -33.51 to 39.13 | 0.6921 to 0.7109 | 1.342 | 4.3 | 3.687 | 68.47 |
-| ff_hot | -27.99 to 33.27 | 0.6954 to 0.7134 | 2.260 | 3.5 | 6.194 | 60.36 |
-| ff_cold | -23.71 to 27.47 | 0.6921 to 0.7107 | 1.680 | 4.9 | 6.537 | 59.17 |
+| Corner | Offset (mV) | Common mode (V) | Supply (mA) | Spread (%) | Least bw_h (MHz) | Least pm_diff_h (deg) | Residual L, 3 sigma (mV) | Residual H, 3 sigma (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | -24.80 to 28.15 | 0.6941 to 0.7063 | 1.561 | 5.7 | 4.843 | 65.12 | 1.07 | 0.91 |
+| ss_cold | -26.49 to 29.26 | 0.6932 to 0.7059 | 0.978 | 7.6 | 3.874 | 69.92 | 1.10 | 1.07 |
+| ss_hot | -28.82 to 32.76 | 0.6940 to 0.7064 | 1.367 | 5.4 | 3.688 | 68.43 | 1.08 | 1.09 |
+| ff_hot | -22.91 to 26.56 | 0.6952 to 0.7070 | 2.312 | 4.4 | 6.205 | 60.55 | 1.50 | 1.49 |
+| ff_cold | -20.61 to 23.24 | 0.6941 to 0.7062 | 1.705 | 6.3 | 6.545 | 59.98 | 1.06 | 0.96 |
 
-At every corner the 3 sigma offset is within the 60 mV of offset_l, and the
-common mode, bw_h and pm_diff_h of every sample within their limits. The
-offset sigma reads 10.4 mV at tt, against 7.3 mV in the sweep before the
-output pull-downs were drawn. That change comes from the samples, not from
-the circuit. Each seed draws its mismatch in the order of the devices of the
-netlist, and the redrawn core changed the order of the extracted netlist, so
-the same seeds now give other samples. On the schematic, whose device order
-the pull-downs did not disturb, offset_l at tt gave each of the 30 samples
-within 0.09 mV of its value without them (3 sigma 32.35 against 32.33 mV,
-`signoff sim signoff/tia.toml offset_l --corner tt --schematic` at this
-commit and at 5447502).
+At every corner the 3 sigma offset is within the 60 mV of offset_l, the
+common mode, bw_h and pm_diff_h of every sample within their limits, and
+3 sigma of the residual within the 3 mV of residual_l and residual_h; the
+largest single residual is 1.77 mV, range H at ff_hot. The seeds draw
+their mismatch in the order of the devices of the netlist, so the samples
+differ from those of the sweep before the trim and before the larger CMFB
+pair; the offset sigma reads 8.8 mV at tt against 10.4 mV then.
 
 `make crossings` ran every bench on the whole extracted TIA at the supply
 ends that no corner holds (ss at 1.9 V, ff at 1.7 V) and at slow transistors
