@@ -236,8 +236,8 @@ residual offset after the trim search in each range.
 
 At every corner the 3 sigma offset is within the 60 mV of offset_l, the
 common mode, bw_h and pm_diff_h of every sample within their limits, and
-3 sigma of the residual within the 3 mV of residual_l and residual_h; the
-largest single residual is 1.77 mV, range H at ff_hot. The seeds draw
+3 sigma of the residual within the 3 mV of residual_l and residual_h; with
+the mean added, the worst bound is 1.77 mV, range H at ff_hot. The seeds draw
 their mismatch in the order of the devices of the netlist, so the samples
 differ from those of the sweep before the trim and before the larger CMFB
 pair; the offset sigma reads 8.8 mV at tt against 10.4 mV then.
