@@ -453,14 +453,15 @@ schematic with estimated wire loads, so the drawn top `tia` lacks them:
 its LVS, extraction and function row, and its layout fault, stand on the
 pending list until they are drawn, and `signoff/tia.toml` lists the drawn
 leaves and runs the schematic top with the drawn top's wire loads
-(`benches/top_loads.spice`). Row cm_mismatch_l misses by 0.5 mV at one of
-its 30 seeds (0.72051 V against 0.72) and stands on the pending list with
-its figure; the fix, a larger CMFB input pair, redraws the core
-(`doc/failure-cm-mismatch-sample.rst`). With the trim in every bench, the
-whole of CI takes longer than its 15 minutes: the run of tia.toml in
-`.ci/run` at commit 4837a13 took 979 s for its rows and 305 s for its
-faults, and CI as a whole 23 minutes; a later clean-clone run took 19
-minutes.
+(`benches/top_loads.spice`). Row cm_mismatch_l, which missed by 0.5 mV at
+one of its 30 seeds once the trim was in, now holds with a CMFB input pair
+of four times the area (`doc/failure-cm-mismatch-sample.rst`). With the
+trim in every bench, CI took 18 to 23 minutes, longer than its 15; the
+trim search's starting point, larger steps in the quiet stretches of the
+start-up, function, loop and offset benches, and the two faults' own tests
+at tt (review finding E8) bring it to 873 s in a clean-clone run at commit 453bb8d, of which 659 s are the rows
+and 132 s the faults of tia.toml. That leaves little margin on a slower
+machine: the time of the same work moved by some 10 % from run to run here.
 The calibration logic, its flow and the co-simulated macro are not built
 yet. The macro's supply straps, pin directions and uses, and its pin plan
 (review findings F1 and F2 in `doc/design_review.rst`) come with the drawn
