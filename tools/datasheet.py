@@ -1109,7 +1109,8 @@ def runs_section(runs):
                      f"{run.commit} | {run.verdict()} | {run.netlist_words()} | "
                      f"{run.inputs_words()} |")
     lines += ["", "Every figure is labelled model, schematic or extracted. Extracted means that "
-              "every block of its bench is the netlist extracted from its layout."]
+              "every block of its bench that is drawn is the netlist extracted from its layout; "
+              "the table of runs above names the blocks that are still schematic."]
     return "\n".join(lines)
 
 
