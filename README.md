@@ -106,17 +106,17 @@ Every bench of the specification drives code 1000000 and holds CMPCLK and
 AZ low (`benches/code_idle.spice`), so every row is measured with the trim
 present. The rows of the trim are the project's own. The figures below come
 from the whole run of `signoff run signoff/tia.toml` in `.ci/run` on a clean
-clone of commit 4837a13, whose inputs the datasheet's commit leaves
-unchanged, with the bias, core and feedback network extracted and the DAC
-and comparator as schematic. The worst corner is given where the row runs
-at every corner.
+clone of commit e0b1ced, with the bias, core and feedback network extracted
+and the DAC and comparator as schematic; later commits change documents
+only. The worst corner is given where the row runs at every corner.
+In the same run cm_mismatch_l spans 0.6941 to 0.7063 V over its 30 seeds.
 
 | Row | Bench | Limit | tt | worst |
 |---|---|---|---|---|
-| dac_range_l | dac_l | at least 60 mV each way | 63.68 | 62.45 (ff_hot) |
+| dac_range_l | dac_l | at least 60 mV each way | 63.68 | 62.44 (ff_hot) |
 | dac_range_h | dac_h | at least 60 mV each way | 64.29 | 63.71 (ff_hot) |
 | dac_dnl_l | dac_l | at most 0.5 LSB | 0.063 | 0.082 (ff_hot) |
-| dac_dnl_h | dac_h | at most 0.5 LSB | 0.034 | 0.043 (ff_hot) |
+| dac_dnl_h | dac_h | at most 0.5 LSB | 0.033 | 0.042 (ff_hot) |
 | noise_l_fs | noise_l_fs | at most 4.0 pA/rtHz | 2.76 | 3.10 (ss_hot) |
 | noise_h_fs | noise_h_fs | at most 5.5 pA/rtHz | 4.52 | 4.96 (ff_hot) |
 | dac_noise_l | noise_l_fs | at most 0.6 pA/rtHz | 0.50 | 0.56 (ff_hot) |
@@ -124,10 +124,10 @@ at every corner.
 | cmp_time | cmp | at most 50 ns | 3.58 | 6.26 (ss_cold) |
 | cmp_offset | cmp | sigma at most 0.8 mV, 30 seeds | 0.161 | |
 | cmp_cin | cmp | at most 50 fF | 34.7 | 37.8 (ff_hot) |
-| residual_l | cal_l | 3 sigma at most 3 mV, 30 seeds | -1.11 to 1.08 | |
-| residual_h | cal_h | 3 sigma at most 3 mV, 30 seeds | -0.99 to 1.26 | |
-| residual_nom_l | cal_nom_l | within 1 mV | -0.034 | -0.445 (ff_hot) |
-| residual_nom_h | cal_nom_h | within 1 mV | -0.303 | -0.340 (ss_hot) |
+| residual_l | cal_l | 3 sigma at most 3 mV, 30 seeds | -1.07 to 1.06 | |
+| residual_h | cal_h | 3 sigma at most 3 mV, 30 seeds | -0.89 to 0.93 | |
+| residual_nom_l | cal_nom_l | within 1 mV | -0.033 | 0.493 (ff_hot) |
+| residual_nom_h | cal_nom_h | within 1 mV | -0.300 | 0.341 (ss_cold) |
 
 `benches/cal_search.py` is the trim search: for each mismatch sample it
 loads the TIA through ngspice's shared library, under the same ngspice init
@@ -459,9 +459,10 @@ of four times the area (`doc/failure-cm-mismatch-sample.rst`). With the
 trim in every bench, CI took 18 to 23 minutes, longer than its 15; the
 trim search's starting point, larger steps in the quiet stretches of the
 start-up, function, loop and offset benches, and the two faults' own tests
-at tt (review finding E8) bring it to 873 s in a clean-clone run at commit 453bb8d, of which 659 s are the rows
-and 132 s the faults of tia.toml. That leaves little margin on a slower
-machine: the time of the same work moved by some 10 % from run to run here.
+at tt (review finding E8) bring it to 809 s in a clean-clone run at commit
+e0b1ced, of which 612 s are the rows and 114 s the faults of tia.toml. That
+leaves little margin on a slower machine: the time of the same work moved
+by some 10 % from run to run here.
 The calibration logic, its flow and the co-simulated macro are not built
 yet. The macro's supply straps, pin directions and uses, and its pin plan
 (review findings F1 and F2 in `doc/design_review.rst`) come with the drawn
