@@ -23,11 +23,16 @@ the diode of its NMOS mirror put about 2 mV of systematic error on top
 Fix. The pair is now 40/1 um with four fingers a side, four times the area
 at the same W/L, drawn in the same single-finger ABBA row of tia_core. The
 row grows 7.2 um to the right and the MOS capacitor and zero resistor move
-with it, so the core keeps its left edge and the top's landings. The CMFB's
-VDD riser, which then met an OTA riser, now runs at x = -17.3 um, between
-that riser and the top's drop to the core's output rail. The top's LVS cannot run until the trim is drawn, so the
-drawn top was extracted by Magic before and after the change and compared
-by netgen: the netlists match uniquely, with the pair's W and L as the only
-property errors. The longer pair costs CM phase margin and tail headroom:
-at ss_cold, extracted, pm_cm_l is 67.0 deg (45 at least) and the CMFB tail
-keeps 0.244 V (0.15 at least), in signoff sim of loop_l and loop_h.
+with it, so the core keeps its left edge and the top's landings. The
+CMFB's VDD riser, which then met an OTA riser, now runs at x = -17.3 um,
+between that riser and the top's drop to the core's output rail. The top's
+LVS cannot run until the trim is drawn, so the drawn top was extracted by
+Magic before and after the change and compared by netgen: the netlists
+match uniquely, with the pair's W and L as the only property errors.
+
+In the clean-clone CI run at commit e0b1ced (bias, core and feedback
+extracted, DAC and comparator schematic) the 30 seeds of cm_mismatch_l
+span 0.69407 to 0.70631 V, mean 0.70092 V and sigma 2.5 mV; on the
+schematic the mean fell from 0.7019 to 0.7007 V with the longer pair. The
+pair costs CM phase margin and tail headroom: pm_cm_l is 66.98 deg at
+ss_cold (45 at least) and the CMFB tail keeps 0.244 V (0.15 at least).
