@@ -34,6 +34,7 @@ set wr_vecnames
 option numdgt=12
 
 save outp outn i(vsup)
+* at most 40 ns a step, 250 points a period of the tone
 tran 10n 80u 0 40n uic
 let vout = v(outp) - v(outn)
 let idd = -i(vsup)

@@ -32,6 +32,7 @@ option numdgt=12
 * The operating point is taken at the end of a short transient, so a
 * failed op cannot leave the bias dead unnoticed.
 save outp outn i(vsup)
+* at most 100 ns a step: the transient only confirms the settled point
 tran 10n 6u 0 100n
 let idd_ma = -i(vsup)[length(time) - 1] * 1e3
 let vout_mv = (v(outp)[length(time) - 1] - v(outn)[length(time) - 1]) * 1e3

@@ -19,7 +19,7 @@ kit in the slower mode.
 
 Fix. The search reads the init that signoff gives it and sends each of its
 lines to the library before the circuit is loaded, and fails if the init is
-missing or sets no ngbehavior (``tests/test_sar.py``). At tt with no
+missing or sets no ngbehavior (both in ``tests/test_sar.py``). At tt with no
 mismatch both modes gave 0.0687 mV at code 64; with the init the supply
 current reads 1.579 mA against 1.570 mA without it.
 

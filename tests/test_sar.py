@@ -333,3 +333,11 @@ def test_bench_needs_the_ngspice_init_of_signoff(case_dir, tmp_path):
     done = run_bench(case_dir, "--range", "L", init=tmp_path)
     assert done.returncode != 0
     assert "measurement failed" in done.stderr and ".spiceinit" in done.stderr
+
+
+def test_bench_needs_the_init_to_set_ngbehavior(case_dir, tmp_path):
+    # an init that leaves ngspice in its own mode, unlike the decks'
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    done = run_bench(case_dir, "--range", "L", init=tmp_path)
+    assert done.returncode != 0
+    assert "measurement failed" in done.stderr and "sets no ngbehavior" in done.stderr
