@@ -459,10 +459,12 @@ of four times the area (`doc/failure-cm-mismatch-sample.rst`). With the
 trim in every bench, CI took 18 to 23 minutes, longer than its 15; the
 trim search's starting point, larger steps in the quiet stretches of the
 start-up, function, loop and offset benches, and the two faults' own tests
-at tt (review finding E8) bring it to 809 s in a clean-clone run at commit
-e0b1ced, of which 612 s are the rows and 114 s the faults of tia.toml. That
-leaves little margin on a slower machine: the time of the same work moved
-by some 10 % from run to run here.
+at tt (review finding E8) brought it to 809 s in a clean-clone run at
+commit e0b1ced, of which 612 s were the rows and 114 s the faults of
+tia.toml. Two later clean-clone runs of the same benches took 783 s (at
+3bad132) and 893 s (at 13b37f7, which adds only comments and a test), so
+CI stays within its 15 minutes by no margin that a slower machine keeps:
+its time still stands open.
 The calibration logic, its flow and the co-simulated macro are not built
 yet. The macro's supply straps, pin directions and uses, and its pin plan
 (review findings F1 and F2 in `doc/design_review.rst`) come with the drawn
